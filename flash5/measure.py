@@ -1,0 +1,102 @@
+# ==============================================================================
+# measure.py  converter figures from sampled inputs and codes
+# ==============================================================================
+
+import numpy as np
+
+LEVELS = 32
+LSB_V = 0.03125
+TRIM_STEP_V = 2 * LSB_V / 8
+
+
+def bin_error(inputs_lsb, codes):
+    """Distance in LSB from each input to the input range of the code it gave.
+
+    Threshold n sits at (n - 16) LSB, so code k is right for inputs in [k - 16, k - 15), with the end codes
+    open to either side. An input inside its code's range has error 0."""
+    inputs_lsb, codes = np.asarray(inputs_lsb, dtype=float), np.asarray(codes, dtype=int)
+    if inputs_lsb.shape != codes.shape:
+        raise ValueError("inputs and codes differ in length")
+    if np.any((codes < 0) | (codes >= LEVELS)):
+        raise ValueError("a code lies outside 0 to 31")
+    low = np.where(codes == 0, -np.inf, codes - 16.0)
+    high = np.where(codes == LEVELS - 1, np.inf, codes - 15.0)
+    return np.maximum(0.0, np.maximum(low - inputs_lsb, inputs_lsb - high))
+
+
+def max_error(inputs_lsb, codes):
+    if len(codes) == 0:
+        raise ValueError("no codes to judge")
+    return float(np.max(bin_error(inputs_lsb, codes)))
+
+
+def code_shift(reference_codes, disturbed_codes):
+    """Largest move of the disturbed codes from the most frequent reference code."""
+    reference_codes, disturbed_codes = np.asarray(reference_codes, dtype=int), np.asarray(disturbed_codes, dtype=int)
+    if reference_codes.size == 0 or disturbed_codes.size == 0:
+        raise ValueError("a window holds no codes")
+    values, counts = np.unique(reference_codes, return_counts=True)
+    reference = values[np.argmax(counts)]
+    return int(np.max(np.abs(disturbed_codes - reference)))
+
+
+def recovery_time(edge_times, codes, input_lsb, release, tolerance=1.0):
+    """Time from release to the first code after which every code lies within tolerance of the input.
+
+    edge_times are the clock edges that put each code out. A code held from before the release counts
+    like any other. Returns None where the last code is still out of tolerance."""
+    edge_times, codes = np.asarray(edge_times, dtype=float), np.asarray(codes, dtype=int)
+    after = edge_times > release
+    times, codes = edge_times[after], codes[after]
+    if times.size == 0:
+        raise ValueError("no code follows the release")
+    wrong = bin_error(np.full(codes.shape, float(input_lsb)), codes) > tolerance
+    if wrong[-1]:
+        return None
+    first_good = np.nonzero(wrong)[0][-1] + 1 if wrong.any() else 0
+    return float(times[first_good] - release)
+
+
+def threshold_crossing(inputs, decisions):
+    """Input at which a comparator's decisions turn from 0 to 1 over a rising staircase.
+
+    Returns the midpoint between the last 0 and the first 1. Decisions that do not turn exactly once
+    raise ValueError, since the crossing is then unknown."""
+    inputs, decisions = np.asarray(inputs, dtype=float), np.asarray(decisions, dtype=int)
+    if inputs.size < 2 or np.any(np.diff(inputs) <= 0):
+        raise ValueError("the staircase must rise")
+    turns = np.nonzero(np.diff(decisions) != 0)[0]
+    if turns.size != 1 or decisions[0] != 0:
+        raise ValueError(f"decisions {decisions.tolist()} do not turn from 0 to 1 exactly once")
+    return float((inputs[turns[0]] + inputs[turns[0] + 1]) / 2)
+
+
+def offset_before_trim(residual_v, code):
+    """Preamp offset before trim: each code above 8 raises the reference by one trim step."""
+    return residual_v - (code - 8) * TRIM_STEP_V
+
+
+def trim_codes(bits):
+    """4-bit codes of preamps P0 to P7 from trim[31:0] given as 32 bits, bit 0 first."""
+    bits = list(bits)
+    if len(bits) != 32:
+        raise ValueError("trim has 32 bits")
+    return [sum(bits[4 * m + b] << b for b in range(4)) for m in range(8)]
+
+
+def sndr_db(codes, cycles):
+    """SNDR of a coherently sampled tone of the given number of cycles, from its codes."""
+    codes = np.asarray(codes, dtype=float)
+    count = codes.size
+    if count < 8 or not 0 < cycles < count / 2:
+        raise ValueError("the record is too short or the tone is not below Nyquist")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    # Bins below Nyquist stand for two sides of the spectrum, the Nyquist bin for one.
+    spectrum[1:] *= 2
+    if count % 2 == 0:
+        spectrum[-1] /= 2
+    signal = spectrum[cycles]
+    rest = spectrum[1:].sum() - signal
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / rest))

@@ -1,0 +1,54 @@
+# ==============================================================================
+# power.py  figures of the power bench
+# ==============================================================================
+
+import sys
+
+import numpy as np
+
+from . import logic, measure, report
+from .converter import LATENCY
+from .waveforms import BenchError, at, codes_at, read_table, read_values, rising_edges
+
+THERMOMETER = [f"therm{n}" for n in range(1, 32)]
+COLUMNS = ["clk", "code4", "code3", "code2", "code1", "code0"] + THERMOMETER
+SCHEDULE = ["t_start", "samples", "cycles", "lsb", "vdd"]
+ANALOG_PARTS = ["vdda_mw", "vrefh_mw", "vrefl_mw", "ibias_mw"]
+DECISION_DELAY = 3e-9
+
+
+def toggle_rate(decisions):
+    """Mean toggles a clock of each thermometer bit, decisions given as samples x bits."""
+    decisions = np.asarray(decisions, dtype=int)
+    if decisions.shape[0] < 2:
+        raise ValueError("a toggle rate needs two samples or more")
+    return float(np.abs(np.diff(decisions, axis=0)).mean())
+
+
+def figures(folder):
+    table = read_table(folder / "power.txt", COLUMNS)
+    schedule = read_values(folder / "schedule.txt", SCHEDULE)
+    log = read_values(folder / "run.log", ANALOG_PARTS)
+    time, half = table["time"], schedule["vdd"] / 2
+    count, cycles = int(schedule["samples"]), int(schedule["cycles"])
+
+    edges = rising_edges(time, table["clk"], half)
+    edges = edges[edges > schedule["t_start"]]
+    if edges.size < count + LATENCY:
+        raise BenchError(f"the record holds {edges.size} clock edges, fewer than {count + LATENCY}")
+    samples, outputs = edges[:count], edges[LATENCY:count + LATENCY]
+    codes = codes_at(time, [table[name] for name in COLUMNS[1:6]], outputs + 2.5e-9, half)
+    decisions = np.stack([at(time, table[name], samples + DECISION_DELAY) > half for name in THERMOMETER], axis=1)
+
+    found = {name: log[name] for name in ANALOG_PARTS}
+    found["analog_mw"] = sum(log[name] for name in ANALOG_PARTS)
+    found["code_low"], found["code_high"] = int(codes.min()), int(codes.max())
+    found["sndr_db"] = measure.sndr_db(codes, cycles)
+    found["therm_toggle_rate"] = toggle_rate(decisions)
+    found["logic_mw"] = logic.power_mw(found["therm_toggle_rate"], folder)
+    found["total_mw"] = found["analog_mw"] + found["logic_mw"]
+    return found
+
+
+if __name__ == "__main__":
+    sys.exit(report.main("power", figures, sys.argv))
