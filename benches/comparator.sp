@@ -89,7 +89,7 @@ cwire_inn4 inn4 vssa 10f
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 0.1n {t_stop}
+.tran 0.1n {t_stop} 0 1n
 
 .control
 set num_threads=1

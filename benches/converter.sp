@@ -77,7 +77,7 @@ vstart   start_s 0       {vdd}
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 0.1n {t_stop}
+.tran 0.1n {t_stop} 0 1n
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ vstart   start_s 0       0
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 0.1n {t_stop}
+.tran 0.1n {t_stop} 0 1n
 
 .control
 set num_threads=1

@@ -12,6 +12,8 @@ from .waveforms import BenchError, at, codes_at, read_table, read_values, rising
 
 # Clock edges from the comparator's sampling edge to the edge that puts its code out
 LATENCY = 2
+# Codes are read late in the cycle, after the logic's slowest output delay
+CODE_DELAY = 4e-9
 COLUMNS = ["diff", "clk", "pd", "cal", "ripple", "code4", "code3", "code2", "code1", "code0"]
 SCHEDULE = ["t_ramp", "t_ramp_end", "t_mid", "t_rip_mid", "t_quarter", "t_rip_qtr", "t_release", "lsb", "vdd"]
 POWERDOWN_PARTS = ["pd_vdda_ua", "pd_vrefh_ua", "pd_vrefl_ua", "pd_ibias_ua"]
@@ -27,7 +29,7 @@ def sampled(folder):
     edges = edges[edges + (LATENCY + 0.5) * 5e-9 < time[-1]]
     inputs = at(time, table["diff"], edges + 0.1e-9) / schedule["lsb"]
     bits = [table[name] for name in COLUMNS[5:]]
-    codes = codes_at(time, bits, np.roll(edges, -LATENCY)[:-LATENCY] + 2.5e-9, half)
+    codes = codes_at(time, bits, np.roll(edges, -LATENCY)[:-LATENCY] + CODE_DELAY, half)
     edges, inputs = edges[:-LATENCY], inputs[:-LATENCY]
     return time, table, schedule, edges, inputs, codes
 
@@ -68,8 +70,10 @@ def figures(folder):
     found["powerdown_current_ua"] = sum(found[name] for name in POWERDOWN_PARTS) + found["pd_logic_ua"]
 
     bits = [int(log[f"trim_bit{n}"] > schedule["vdd"] / 2) for n in range(32)]
-    for preamp, code in enumerate(measure.trim_codes(bits)):
+    codes = measure.trim_codes(bits)
+    for preamp, code in enumerate(codes):
         found[f"trim_p{preamp}"] = code
+    found["trim_spread"] = max(abs(code - 8) for code in codes)
     return found
 
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import logic, measure, report
-from .converter import LATENCY
+from .converter import CODE_DELAY, LATENCY
 from .waveforms import BenchError, at, codes_at, read_table, read_values, rising_edges
 
 THERMOMETER = [f"therm{n}" for n in range(1, 32)]
@@ -37,7 +37,7 @@ def figures(folder):
     if edges.size < count + LATENCY:
         raise BenchError(f"the record holds {edges.size} clock edges, fewer than {count + LATENCY}")
     samples, outputs = edges[:count], edges[LATENCY:count + LATENCY]
-    codes = codes_at(time, [table[name] for name in COLUMNS[1:6]], outputs + 2.5e-9, half)
+    codes = codes_at(time, [table[name] for name in COLUMNS[1:6]], outputs + CODE_DELAY, half)
     decisions = np.stack([at(time, table[name], samples + DECISION_DELAY) > half for name in THERMOMETER], axis=1)
 
     found = {name: log[name] for name in ANALOG_PARTS}

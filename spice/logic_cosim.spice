@@ -28,7 +28,7 @@
 + TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 TRIM17 TRIM16
 + TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8
 + TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ VDDA VSSA vdd=1.8
++ VDDA VSSA vdd=1.8 delay=300p
 
 * ------------------------------------------------------------------------------
 * Bridge models
@@ -43,7 +43,7 @@
 
 * Quoted so that ngspice keeps the case of the path. The sign-off tool
 * replaces $ROOT with the project's root.
-.model flash_logic d_cosim (simulation="$ROOT/build/cosim/flash_logic_cosim.so"  delay=300p)
+.model flash_logic d_cosim (simulation="$ROOT/build/cosim/flash_logic_cosim.so"  delay={delay})
 
 acore [
 + d_clkl d_rst_n d_pd d_cal_start d_therm31 d_therm30 d_therm29 d_therm28

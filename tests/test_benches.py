@@ -85,6 +85,14 @@ def test_ideal_converter(tmp_path, no_sta):
     assert found["recovery_ns"] == pytest.approx(3.5, abs=0.05)
     assert found["powerdown_current_ua"] == pytest.approx(1.9375)
     assert [found[f"trim_p{m}"] for m in range(8)] == [8] * 8
+    assert found["trim_spread"] == 0
+
+
+def test_converter_reports_the_trim_spread(tmp_path, no_sta):
+    converter_run(tmp_path, trim=10)
+    assert converter.figures(tmp_path)["trim_spread"] == 2
+    converter_run(tmp_path, trim=5)
+    assert converter.figures(tmp_path)["trim_spread"] == 3
 
 
 def test_converter_sees_a_wrong_ramp_code(tmp_path, no_sta):
