@@ -90,7 +90,10 @@ CORNER  ?= tt
 SIGNOFF := signoff/flash.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test signoff check converter
+.PHONY: setup build test signoff check converter ci
+
+# What continuous integration runs
+ci: setup check
 
 # The EDA tools and the kit come with the machine; only Python packages are
 # installed here.
@@ -117,5 +120,10 @@ signoff: build
 
 check: test signoff
 
-converter: build
+RUN_FOLDER := $(BUILD)/signoff/flash.sim.converter/spec/converter/$(CORNER)
+
+# The main job: the whole converter at one corner, its codes and figures
+converter: setup build
 	signoff sim $(SIGNOFF) converter --corner $(CORNER)
+	@echo "---- codes, from $(RUN_FOLDER)/codes.txt"
+	@cat $(RUN_FOLDER)/codes.txt

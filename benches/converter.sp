@@ -10,24 +10,24 @@ converter bench: calibration, ramp, supply ripple and power-down recovery
 * Schedule
 * ------------------------------------------------------------------------------
 * Clock edges rise at 1 ns + k x 5 ns, and every input step falls between
-* edges.  The ramp spans 32 LSB in 100 clocks and runs 5 clocks past each end.
+* edges.  The ramp spans 32 LSB in 100 clocks and runs 3 clocks past each end.
 
 .param vdd        = 1.8
 .param vcm        = 1.0
 .param lsb        = 31.25m
 .param t_reset    = 38.5n
 .param t_ramp     = 920n
-.param t_ramp_end = {t_ramp + 550n}
+.param t_ramp_end = {t_ramp + 530n}
 .param t_trims    = {t_ramp}
-.param t_mid      = 1472.5n
-.param t_rip_mid  = 1510n
-.param t_quarter  = 1562.5n
-.param t_rip_qtr  = 1600n
-.param t_hold     = 1652.5n
-.param t_pd       = 1672.5n
-.param t_step     = 1702.5n
-.param t_release  = 1732.5n
-.param t_stop     = 1925n
+.param t_mid      = 1452.5n
+.param t_rip_mid  = 1475n
+.param t_quarter  = 1527.5n
+.param t_rip_qtr  = 1550n
+.param t_hold     = 1602.5n
+.param t_pd       = 1607.5n
+.param t_step     = 1622.5n
+.param t_release  = 1652.5n
+.param t_stop     = 1817.5n
 .csparam t_ramp     = {t_ramp}
 .csparam t_ramp_end = {t_ramp_end}
 .csparam t_mid      = {t_mid}
@@ -54,8 +54,8 @@ rsupply  ripple  vdda    1
 * Input and controls
 * ------------------------------------------------------------------------------
 
-vdiff    diff    0       pwl(0 0 200n 0 {t_ramp} {-17.6*lsb} {t_ramp_end} {17.6*lsb}
-+ {t_mid-0.1n}     {17.6*lsb}  {t_mid}     {0.5*lsb}
+vdiff    diff    0       pwl(0 0 200n 0 {t_ramp} {-16.96*lsb} {t_ramp_end} {16.96*lsb}
++ {t_mid-0.1n}     {16.96*lsb}  {t_mid}     {0.5*lsb}
 + {t_quarter-0.1n} {0.5*lsb}   {t_quarter} {-7.5*lsb}
 + {t_hold-0.1n}    {-7.5*lsb}  {t_hold}    {0.5*lsb}
 + {t_step-0.1n}    {0.5*lsb}   {t_step}    {8.5*lsb})
@@ -66,12 +66,13 @@ vstart   start_s 0       {vdd}
 * ------------------------------------------------------------------------------
 * Power-down current over the last 20 ns of power-down
 * ------------------------------------------------------------------------------
+* Plain source currents: a par() expression would need a vector of its own.
 
-.meas tran pd_vdda_ua  avg par('-1e6*i(vsupply)') from={t_release-20n} to={t_release}
-.meas tran pd_vrefh_ua avg par('-1e6*i(vrefh)')   from={t_release-20n} to={t_release}
-.meas tran pd_vrefl_ua avg par('1e6*i(vrefl)')    from={t_release-20n} to={t_release}
-.meas tran pd_ibias_ua avg par('1e6*i(vibias)')   from={t_release-20n} to={t_release}
-.meas tran run_vdda_ma avg par('-1e3*i(vsupply)') from={t_ramp}          to={t_ramp_end}
+.meas tran pd_vdda_a  avg i(vsupply) from={t_release-20n} to={t_release}
+.meas tran pd_vrefh_a avg i(vrefh)   from={t_release-20n} to={t_release}
+.meas tran pd_vrefl_a avg i(vrefl)   from={t_release-20n} to={t_release}
+.meas tran pd_ibias_a avg i(vibias)  from={t_release-20n} to={t_release}
+.meas tran run_vdda_a avg i(vsupply) from={t_ramp}          to={t_ramp_end}
 
 * ------------------------------------------------------------------------------
 * Run

@@ -44,11 +44,13 @@ vstart   start_s 0       0
 * ------------------------------------------------------------------------------
 * Power over the record
 * ------------------------------------------------------------------------------
+* Plain source currents: a par() expression would need a vector of its own.
 
-.meas tran vdda_mw  avg par('-1e3*v(supply)*i(vsupply)') from={t_start} to={t_start+samples*5n}
-.meas tran vrefh_mw avg par('-1e3*v(refh)*i(vrefh)')     from={t_start} to={t_start+samples*5n}
-.meas tran vrefl_mw avg par('-1e3*v(refl)*i(vrefl)')     from={t_start} to={t_start+samples*5n}
-.meas tran ibias_mw avg par('1e3*v(ibias)*i(vibias)')    from={t_start} to={t_start+samples*5n}
+.meas tran vdda_a   avg i(vsupply) from={t_start} to={t_start+samples*5n}
+.meas tran vrefh_a  avg i(vrefh)   from={t_start} to={t_start+samples*5n}
+.meas tran vrefl_a  avg i(vrefl)   from={t_start} to={t_start+samples*5n}
+.meas tran ibias_a  avg i(vibias)  from={t_start} to={t_start+samples*5n}
+.meas tran ibias_v  avg v(ibias)   from={t_start} to={t_start+samples*5n}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -58,7 +60,7 @@ vstart   start_s 0       0
 
 .control
 set num_threads=1
-save v(diff) v(clk) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(diff) v(clk) v(code4) v(code3) v(code2) v(code1) v(code0) v(cal_done)
 + v(supply) i(vsupply) v(refh) i(vrefh) v(refl) i(vrefl) v(ibias) i(vibias)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
 + v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18)

@@ -16,7 +16,9 @@ LATENCY = 2
 CODE_DELAY = 4e-9
 COLUMNS = ["diff", "clk", "pd", "cal", "ripple", "code4", "code3", "code2", "code1", "code0"]
 SCHEDULE = ["t_ramp", "t_ramp_end", "t_mid", "t_rip_mid", "t_quarter", "t_rip_qtr", "t_release", "lsb", "vdd"]
-POWERDOWN_PARTS = ["pd_vdda_ua", "pd_vrefh_ua", "pd_vrefl_ua", "pd_ibias_ua"]
+# Source currents over the end of power-down; each pin counts with its magnitude
+POWERDOWN_PARTS = {"pd_vdda_ua": "pd_vdda_a", "pd_vrefh_ua": "pd_vrefh_a", "pd_vrefl_ua": "pd_vrefl_a",
+                   "pd_ibias_ua": "pd_ibias_a"}
 RIPPLE_WINDOW = 55e-9
 
 
@@ -34,6 +36,12 @@ def sampled(folder):
     return time, table, schedule, edges, inputs, codes
 
 
+def write_codes(path, edges, inputs, codes):
+    lines = ["# sampling edge (ns)  input (LSB)  code"]
+    lines += [f"{edge * 1e9:10.2f}  {value:8.3f}  {code:2d}" for edge, value, code in zip(edges, inputs, codes)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def figures(folder):
     time, table, schedule, edges, inputs, codes = sampled(folder)
     found = {}
@@ -45,6 +53,7 @@ def figures(folder):
     found["ramp_low_code"] = int(codes[ramp].min())
     found["ramp_high_code"] = int(codes[ramp].max())
     found["max_error_lsb"] = measure.max_error(inputs[ramp], codes[ramp])
+    write_codes(folder / "codes.txt", edges, inputs, codes)
 
     shifts = []
     for level, start in (("mid", "t_rip_mid"), ("quarter", "t_rip_qtr")):
@@ -64,8 +73,8 @@ def figures(folder):
         raise BenchError("the code is still more than 1 LSB off at the end of the run")
     found["recovery_ns"] = recovery * 1e9
 
-    log = read_values(folder / "run.log", POWERDOWN_PARTS + [f"trim_bit{n}" for n in range(32)])
-    found.update({name: log[name] for name in POWERDOWN_PARTS})
+    log = read_values(folder / "run.log", list(POWERDOWN_PARTS.values()) + [f"trim_bit{n}" for n in range(32)])
+    found.update({name: abs(log[current]) * 1e6 for name, current in POWERDOWN_PARTS.items()})
     found["pd_logic_ua"] = logic.leakage_ua(os.environ.get("SIGNOFF_PROCESS", "tt"), folder)
     found["powerdown_current_ua"] = sum(found[name] for name in POWERDOWN_PARTS) + found["pd_logic_ua"]
 

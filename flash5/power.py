@@ -13,7 +13,8 @@ from .waveforms import BenchError, at, codes_at, read_table, read_values, rising
 THERMOMETER = [f"therm{n}" for n in range(1, 32)]
 COLUMNS = ["clk", "code4", "code3", "code2", "code1", "code0"] + THERMOMETER
 SCHEDULE = ["t_start", "samples", "cycles", "lsb", "vdd"]
-ANALOG_PARTS = ["vdda_mw", "vrefh_mw", "vrefl_mw", "ibias_mw"]
+CURRENTS = ["vdda_a", "vrefh_a", "vrefl_a", "ibias_a", "ibias_v"]
+VREFH_V, VREFL_V = 1.25, 0.75
 DECISION_DELAY = 3e-9
 
 
@@ -28,7 +29,7 @@ def toggle_rate(decisions):
 def figures(folder):
     table = read_table(folder / "power.txt", COLUMNS)
     schedule = read_values(folder / "schedule.txt", SCHEDULE)
-    log = read_values(folder / "run.log", ANALOG_PARTS)
+    log = read_values(folder / "run.log", CURRENTS)
     time, half = table["time"], schedule["vdd"] / 2
     count, cycles = int(schedule["samples"]), int(schedule["cycles"])
 
@@ -40,8 +41,10 @@ def figures(folder):
     codes = codes_at(time, [table[name] for name in COLUMNS[1:6]], outputs + CODE_DELAY, half)
     decisions = np.stack([at(time, table[name], samples + DECISION_DELAY) > half for name in THERMOMETER], axis=1)
 
-    found = {name: log[name] for name in ANALOG_PARTS}
-    found["analog_mw"] = sum(log[name] for name in ANALOG_PARTS)
+    # Power that each source delivers; the bias source pushes its current into the pin
+    found = {"vdda_mw": -schedule["vdd"] * log["vdda_a"] * 1e3, "vrefh_mw": -VREFH_V * log["vrefh_a"] * 1e3,
+             "vrefl_mw": -VREFL_V * log["vrefl_a"] * 1e3, "ibias_mw": log["ibias_v"] * log["ibias_a"] * 1e3}
+    found["analog_mw"] = sum(found.values())
     found["code_low"], found["code_high"] = int(codes.min()), int(codes.max())
     found["sndr_db"] = measure.sndr_db(codes, cycles)
     found["therm_toggle_rate"] = toggle_rate(decisions)

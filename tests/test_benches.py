@@ -71,7 +71,7 @@ def converter_run(folder, disturb=None, late=0, trim=8):
     write(folder / "converter.txt", time, columns)
     (folder / "schedule.txt").write_text("".join(f"{name} = {value:.9e}\n" for name, value in SCHEDULE.items()))
     bits = [(trim >> (n % 4)) & 1 for n in range(32)]
-    lines = [f"pd_vdda_ua = 1.0\npd_vrefh_ua = 0.25\npd_vrefl_ua = 0.125\npd_ibias_ua = 0.0625\n"]
+    lines = [f"pd_vdda_a = -1.0e-6\npd_vrefh_a = -0.25e-6\npd_vrefl_a = 0.125e-6\npd_ibias_a = 0.0625e-6\n"]
     lines += [f"trim_bit{n} = {VDD * bit:.3f}\n" for n, bit in enumerate(bits)]
     (folder / "run.log").write_text("".join(lines))
 
@@ -114,7 +114,7 @@ def test_converter_counts_a_held_code(tmp_path, no_sta):
 
 def test_converter_refuses_a_broken_run(tmp_path, no_sta):
     converter_run(tmp_path)
-    (tmp_path / "run.log").write_text("pd_vdda_ua = 1.0\n")
+    (tmp_path / "run.log").write_text("pd_vdda_a = 1.0e-6\n")
     with pytest.raises(BenchError):
         converter.figures(tmp_path)
     (tmp_path / "converter.txt").unlink()

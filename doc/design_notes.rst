@@ -1,0 +1,143 @@
+==============================================================================
+Flash5 design notes
+==============================================================================
+
+1. Design
+=========
+
+The converter follows the plan of the architecture document, with the departures of section 2.
+The figures below come from the design benches in benches/blocks/, run on the schematic with
+estimated wire loads, unless a sign-off bench is named.
+
+1.1 Reference ladder
+--------------------
+
+The ladder has 128 res_high_po segments of W 5.73 um and L 1 um, 129 ohm each, 16.6 kohm and 30 uA
+in all. The Thevenin resistance of a mid-ladder tap is 4.1 kohm. The end switches are 3 mm (pfet)
+and 1.8 mm (lvt nfet, L 0.18 um) wide, so that the ladder current drops at most 0.1 mV across them
+at ss_cold. In power-down both switches open and a small nfet pulls T0 to VSSA.
+
+1.2 Preamp and gain loop
+------------------------
+
+Each preamp has two nfet_01v8_lvt pairs of W 40 um and L 0.35 um per device, tails of W 40 um and
+L 0.5 um, and res_high_po loads of 3.30 kohm (R_L). Each preamp draws 0.28 mA at tt. At ss_cold with
+a 0.75 V input common mode the tail node keeps 0.143 V and the output common mode is 1.18 V
+(benches/blocks/preamp_headroom.sp).
+
+The gain loop's replica has four times the pair area and the tails, and R_L/4 loads. A two-stage
+Miller error amplifier with degenerated lvt pairs compares the replica's output with ladder taps 96
+and 32, and a steering pair splits a clamp current between the VTAIL diode and ground. The clamp
+limits the tail current to 1.36 to 1.47 times its nominal value over the corners. In power-down the
+amplifier is off and VTAIL, NBIAS and the clamp reference are pulled to their rails.
+
+1.3 Switches, strings and comparators
+-------------------------------------
+
+Each tap_select has 32 lvt transmission gates (nfet W 1 um, pfet W 6 um in two fingers) and 16
+inverters. The input_switch's series gates are a 240 um lvt pfet and a 10 um lvt nfet, driven by
+local mode inverters. The interpolation strings have 18 kohm segments (5.5 R_L), so a whole interior
+string is 22 R_L. The comparator is a StrongARM latch with an 8 um by 0.35 um lvt input pair, two
+inverters on each side and a NAND SR latch, 30 devices. The clock driver tapers by 4 to a 64 um and
+24 um final stage for the 31 comparators, and has a separate small branch for the logic.
+
+1.4 Logic
+---------
+
+flash_logic synthesises to 540 cells with 86 flip-flops (4599 um2) on sky130_fd_sc_hd. The select
+lines are decoded straight from the trim registers. OpenSTA gives their clock-to-output delay as
+0.9 to 1.1 ns at tt, 2.2 to 2.6 ns at ss_n40C_1v60 and 0.6 to 0.7 ns at ff_100C_1v95 before layout.
+The co-simulation applies 1.1, 2.6 and 0.7 ns at the three locked corners.
+
+2. Departures from the plan
+===========================
+
+The preamp input pairs are W 40 um and L 0.35 um, not 10 um by 0.5 um. The smaller pair reached a
+gm/Id of only about 10, so gain 4 left the tail node near 0 V at a 0.75 V input and the output common
+mode below 0.85 V at ss_cold. The larger pair adds gate capacitance to the input and reference nodes.
+
+The interpolation strings' series resistors are set for equal delay at every comparator input, not
+for equal Thevenin resistance. Equal Thevenin resistance still left a spread of 283 ps on one
+string, because each tap also charges its neighbours' comparators through the string.
+
+The Verilator wrapper of the logic has two input vectors and eleven output vectors, not one of each.
+The code that vlnggen builds around a module mishandles ports wider than 32 bits. The build checks
+Verilator's port order against cosim/port_order.txt and fails if it changes.
+
+3. Design failures
+==================
+
+Each failure met during the first cut is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Ladder power-down leakage 0.49 uA from VREFL at ff_hot
+     - lvt bottom switch at L 0.15 um
+     - L 0.18 um, 99 nA
+   * - Ladder power-down leakage 0.36 uA from VDDA
+     - 8 um standard pfet in the power-down buffer
+     - 4 um hvt pfet, 1.4 nA
+   * - Input switch delays erratic
+     - the large pfet gates were driven straight from CAL and coupled the signal into it
+     - local mode drivers in the cell
+   * - Wider input switch nfets made the delay change worse (48 ps)
+     - the channel sits near threshold at mid-range
+     - nfet kept at 10 um
+   * - Comparator hysteresis above 1 mV
+     - NAND inputs loaded the latch nodes differently with the held state
+     - two inverters on each side ahead of the SR latch
+   * - Comparator 884 ps at ss_cold for 1 mV
+     - 6 um by 0.5 um input pair and standard-Vt latch
+     - 8 um by 0.35 um input pair, lvt latch nfets
+   * - 6.3 mV left on the comparator input at ss_cold
+     - drain precharge removed to save 150 ps
+     - all four precharge switches kept
+   * - Preamp could not reach gain 4 within the headroom
+     - W 10 um by L 0.5 um pairs at gm/Id near 10
+     - W 40 um by L 0.35 um
+   * - Gain loop DC gain only 12 to 26 dB
+     - the VTAIL diode node gives no voltage gain
+     - two-stage Miller error amplifier and a steering pair as the clamp
+   * - Gain loop settled gain 4 to 8 percent low
+     - unequal error amplifier tail currents
+     - 10 kohm level-shift resistor under one tail
+   * - Gain loop false equilibrium at the clamp
+     - a common-mode resistor on the replica loads
+     - removed
+   * - Gain loop start-up 120 to 280 ns
+     - slow bias nodes, power-down presets, slew-limited exit from the clamp
+     - smaller bias units, a clamp-exit device, new presets, 40 uA second stage
+   * - Gain spread 4.09 to 4.78 under mismatch at ss_cold
+     - lvt pmos mirror mismatch amplified by a low-gm first stage
+     - 5 kohm mirror degeneration
+   * - Gain loop power-down leakage 0.57 uA at ff_hot
+     - low-Vt clamp pfet
+     - standard-Vt sleep switch
+   * - Bias starved at ss_cold, 15 uA in place of 20 uA
+     - IBIAS switch too weak, the pin rose to the bench source's limit
+     - lvt nfet of W 4 um
+   * - Logic select paths failed setup by 1.13 ns at ss_n40C_1v60
+     - the decision passed through 8:1 multiplexers
+     - each decision goes straight to the bit under test
+   * - Co-simulation library wrong for wide ports
+     - vlnggen's generated code handles ports of at most 32 bits
+     - ports of at most 31 bits, with a port-order check in the build
+   * - Co-simulated logic held every output at 0
+     - the library path kept $ROOT, which only the sign-off tool replaces
+     - the smoke target substitutes it; benches run through the sign-off tool
+   * - Converter bench took over 100 minutes of CPU a simulated microsecond
+     - about 1,900 BSIM4 devices with their internal nodes, a step limit of 0.1 ns, and every
+       device evaluated at every Newton step
+     - bypass=1 and a 1 ns step limit: 28 minutes a microsecond for the core at tt
+   * - Trim step error at the decision 2.0 mV at ss_cold and 0.54 mV at tt (limit 0.5 mV)
+     - the real preamp gate (three times the planned area) and the logic's 2.6 ns output delay
+       leave 2.4 ns to settle; wider gates make it worse through their own charge
+     - open: three clocks a bit (write at k, decide at k+2, read at k+3) with the corner stage
+   * - Input delay change 226 ps at ss_cold with ten switches on one 50 ohm source
+     - each switch loads the input with 0.47 to 1.03 pF depending on level
+     - open: needs an architectural change (tail steering or bootstrapped switches)
