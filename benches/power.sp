@@ -9,19 +9,19 @@ power bench: near-Nyquist sine at 200 MS/s
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* 31 cycles in 64 samples put the tone at 96.875 MHz.  cal_start stays low, so
+* 15 cycles in 32 samples put the tone at 93.75 MHz.  cal_start stays low, so
 * every preamp keeps the reset code 8, which is the code that calibration
 * stores at this corner without mismatch.
 
 .param vdd        = 1.8
 .param vcm        = 1.0
 .param lsb        = 31.25m
-.param samples    = 64
-.param cycles     = 31
+.param samples    = 32
+.param cycles     = 15
 .param f_tone     = {cycles/samples*200meg}
 .param amplitude  = 0.48
 .param t_reset    = 38.5n
-.param t_start    = 198.5n
+.param t_start    = 118.5n
 .param t_trims    = {t_start}
 .param t_stop     = {t_start + (samples + 4)*5n}
 .csparam t_start  = {t_start}

@@ -131,9 +131,17 @@ Each failure met during the first cut is listed with its cause and its fix.
      - the library path kept $ROOT, which only the sign-off tool replaces
      - the smoke target substitutes it; benches run through the sign-off tool
    * - Converter bench took over 100 minutes of CPU a simulated microsecond
-     - about 1,900 BSIM4 devices with their internal nodes, a step limit of 0.1 ns, and every
-       device evaluated at every Newton step
-     - bypass=1 and a 1 ns step limit: 28 minutes a microsecond for the core at tt
+     - about 1,900 BSIM4 devices with their internal nodes, 31 latches regenerating every cycle,
+       a step limit of 0.1 ns
+     - a 1 ns step limit saves about a fifth; still open, see the simulation budget
+   * - Gain loop start-up read 258 ns at tt in the sign-off run, 78 ns in the designer's own run
+     - the solver option bypass=1, tried to speed up the converter, skips device evaluations that
+       the loop's slow settling needs
+     - bypass removed; 78 ns again
+   * - Power bench run voided by ngspice errors
+     - a .meas of par() needs its own vector, which the deck's save list left out, and a measure of
+       v(cal_done) had no saved vector
+     - plain source currents measured, power computed in the script, cal_done saved
    * - Trim step error at the decision 2.0 mV at ss_cold and 0.54 mV at tt (limit 0.5 mV)
      - the real preamp gate (three times the planned area) and the logic's 2.6 ns output delay
        leave 2.4 ns to settle; wider gates make it worse through their own charge

@@ -120,12 +120,18 @@ in signoff/pending.
 2. Open cases
 =============
 
-Two cases are unmet after the first cut and stand in signoff/pending. The trim step at P3 leaves
-SETTLE_SS mV at ss_cold and SETTLE_TT mV at tt at the comparator's decision (limit 0.5 mV), because
+Two cases are unmet after the first cut and stand in signoff/pending, with the figures of the
+tap_select and input_switch benches run through the sign-off tool. The trim step at P3 leaves
+2.25 mV at ss_cold and 0.52 mV at tt at the comparator's decision (limit 0.5 mV), because
 the preamp's reference gate is three times the planned size and the logic's delay takes 1.1 to
 2.6 ns of the 5 ns. Wider transmission gates made it worse. Three clocks a bit remove the logic's
 delay from the window and add 64 cycles to calibration.
 
-Ten input switches on one 50 ohm source change the input delay by SHARED_SS ps over 0.75 to 1.25 V
-at ss_cold, against the plan's 10 ps, because each switch's input capacitance changes with the
-level. Sizing does not fix it. The transistor SNDR of the power bench shows the effect at tt.
+At ss_cold, ten input switches on one 50 ohm source change the input delay by 210 ps over 0.75 to
+1.25 V (101 ps at tt), against the plan's 10 ps, because each switch's input capacitance changes
+with the level. Sizing does not fix it. The transistor SNDR of the power bench shows the effect at tt.
+
+The converter and calibration benches, which carry findings 2, 3, 6, 8 and 10 and cases S1 and S3
+at the converter level, run longer than CI allows (doc/simulation_budget.rst). Their rows stand in
+signoff/pending for that reason, so those findings are covered at block level only until the
+benches fit.
