@@ -7,8 +7,9 @@ interpolation by 4. After reset a calibration sequencer trims every preamp's ref
 binary search on its own comparator, and a voting encoder turns the thermometer code into binary.
 The macro powers down between bursts and keeps its trim codes.
 
-This is the first cut: every block exists as transistors, and the whole converter works at the
-typical corner on the schematic with estimated wire loads. No block is drawn yet.
+This is the first cut. Every block exists as transistors on the schematic with estimated wire
+loads, and the logic runs in ngspice through d_cosim. No block is drawn yet. The whole-converter
+benches run longer than CI allows, so their rows stand in signoff/pending (section 2).
 
 ## 1. Block diagram
 
@@ -63,7 +64,7 @@ the unit tests and `signoff run` on every configuration in signoff/.
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make converter` | set-up, build, converter bench at tt | about 1 hour |
+| `make converter` | set-up, build, converter bench at tt | about 2 hours |
 | `make ci` | set-up, build, unit tests, sign-off | see doc/simulation_budget.rst |
 
 `make converter CORNER=ss_cold` runs another corner. `make netlists`, `make cosim` and `make logic`
