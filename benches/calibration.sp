@@ -68,5 +68,7 @@ linearize v(diff) v(clk) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10) v(x
 + v(xflash.therm18) v(xflash.therm22) v(xflash.therm26) v(xflash.therm30)
 wrdata calibration.txt v(diff) v(clk) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10)
 + v(xflash.therm14) v(xflash.therm18) v(xflash.therm22) v(xflash.therm26) v(xflash.therm30)
+* Batch mode would run the .tran line once more after this block
+quit
 .endc
 .end

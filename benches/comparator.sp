@@ -98,5 +98,7 @@ run
 print t_ramp t_span v_centre vdd > schedule.txt
 linearize v(diff) v(clk) v(th0) v(xp3.cp0) v(xp3.cn0)
 wrdata comparator.txt v(diff) v(clk) v(th0) v(xp3.cp0) v(xp3.cn0)
+* Batch mode would run the .tran line once more after this block
+quit
 .endc
 .end

@@ -92,5 +92,7 @@ run
 print t_ramp t_ramp_end t_mid t_rip_mid t_quarter t_rip_qtr t_release lsb vdd > schedule.txt
 linearize v(diff) v(clk) v(pd) v(xflash.cal) v(ripple) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata converter.txt v(diff) v(clk) v(pd) v(xflash.cal) v(ripple) v(code4) v(code3) v(code2) v(code1) v(code0)
+* Batch mode would run the .tran line once more after this block
+quit
 .endc
 .end

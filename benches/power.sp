@@ -91,5 +91,7 @@ wrdata power.txt v(clk) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xflash.therm21) v(xflash.therm22) v(xflash.therm23) v(xflash.therm24) v(xflash.therm25)
 + v(xflash.therm26) v(xflash.therm27) v(xflash.therm28) v(xflash.therm29) v(xflash.therm30)
 + v(xflash.therm31)
+* Batch mode would run the .tran line once more after this block
+quit
 .endc
 .end
