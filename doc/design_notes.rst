@@ -138,6 +138,9 @@ Each failure met during the first cut is listed with its cause and its fix.
      - the solver option bypass=1, tried to speed up the converter, skips device evaluations that
        the loop's slow settling needs
      - bypass removed; 78 ns again
+   * - Every long bench ran its transient twice
+     - in batch mode ngspice runs the deck's .tran line again after a control block that has run it
+     - quit at the end of each control block
    * - Power bench run voided by ngspice errors
      - a .meas of par() needs its own vector, which the deck's save list left out, and a measure of
        v(cal_done) had no saved vector

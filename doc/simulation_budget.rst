@@ -41,19 +41,19 @@ machine, as they do in CI. Times on an idle machine are shorter.
      - 75 s, 20 samples 25 min
      - (not budgeted)
    * - power
-     - whole converter with the co-simulated logic
-     - POWER_SIM
-     - POWER_CPU
+     - whole converter with the co-simulated logic, 93.75 MHz tone
+     - 0.30 us
+     - 25 min
      - 15 min/us
    * - converter
      - whole converter with the co-simulated logic
      - 1.82 us
-     - CONVERTER_CPU
+     - over 50 min, unfinished
      - 25 min
    * - calibration
      - whole converter with the co-simulated logic, mismatch
      - 1.50 us
-     - CALIBRATION_CPU
+     - over 50 min, unfinished
      - 25 min a sample
 
 2. Where the time goes
@@ -66,7 +66,8 @@ step limit of 1 ns gave 27 time points a nanosecond at 82 ms each, about 37 minu
 microsecond, and 2.5 minutes of netlist and parameter expansion before the first step. With the
 co-simulated logic and a near-Nyquist input the same core took 62 time points a nanosecond at 155 ms
 each (3752 points for the first 60 ns), about 160 minutes a microsecond with nine runs on eight
-cores. The 31 StrongARM latches regenerate every cycle whatever the input, and a busy input adds
+cores. The 32-sample power bench (0.30 us) took 25 minutes of CPU, about 75 minutes a microsecond
+after the 2.5 minutes of set-up. The 31 StrongARM latches regenerate every cycle whatever the input, and a busy input adds
 the comparators' decisions and the logic's output events.
 
 Two solver settings were tried. bypass=1 cut the static core's time by about a quarter, but it
@@ -78,10 +79,17 @@ benches.
 3. What CI runs
 ===============
 
-CI gives the converter and calibration benches 60 minutes each. Both run past that, so their rows
-stand in signoff/pending with the reason, and `make converter` runs the converter outside CI. The
-power bench records 32 samples of a 93.75 MHz tone to stay within its 60 minutes. With these
-limits a whole CI run takes about 65 minutes, against the 30-minute aim.
+Until the last runs of this stage every long bench simulated its transient twice, because ngspice's
+batch mode runs a deck's .tran line again after a control block that has run it. The benches now
+end their control blocks with quit, and the times above are those of the first pass. The converter
+and calibration figures were taken before that fix and are at most halved by it.
+
+CI gives the converter and calibration benches 95 minutes each, which keeps a whole CI run under
+its 120-minute limit. No run has yet shown them finishing within that, so their rows stand in
+signoff/pending with the reason, and `make converter` runs the converter outside CI. The power bench
+records 32 samples of a 93.75 MHz tone to stay well within its 60 minutes. A whole CI run is
+therefore expected to take up to about 100 minutes, against the 30-minute aim. No whole CI run was
+made with these settings.
 
 The way back to the budget lies in the circuit and the benches: fewer devices in the comparators
 and multiplexers, a shorter calibration in the converter bench, and a bench that splits its work

@@ -25,9 +25,9 @@ benches run longer than CI allows, so their rows stand in signoff/pending (secti
 
 ## 2. Results
 
-The table below gives each figure with the bench that made it, its corner and its source. Every
-figure comes from the schematic with estimated wire loads (no layout exists yet), from the run
-recorded in doc/simulation_budget.rst. Rows still unmet are listed in signoff/pending.
+The table below gives each figure with the bench that made it and its corner. Every figure comes
+from the schematic with estimated wire loads, since no layout exists yet, and from one run of that
+bench through `signoff sim` in this stage. Rows still unmet are listed in signoff/pending.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -35,21 +35,24 @@ recorded in doc/simulation_budget.rst. Rows still unmet are listed in signoff/pe
 | gain loop start-up, worse rail | 100 ns max | 78.3 ns | 73.1 ns | 67.5 ns | gain_loop |
 | settled preamp gain | 3.6 to 4.4 (own row) | 3.96 | 4.09 | 3.97 | gain_loop |
 | settled gain, 5 mismatch samples | 3.6 to 4.4 (own row) | | 3.81 to 4.15 | | gain_loop |
-| comparator offset, referred, sigma of 20 | 3 mV max | COMPARATOR_SIGMA | | | comparator |
+| comparator offset, referred, sigma of 20 | 3 mV max | 1.64 mV | | | comparator |
 | trim step error at the decision | 0.5 mV max (own row) | 0.52 mV, unmet | 2.25 mV, unmet | 0.31 mV | tap_select |
 | input switch resistance | 300 ohm max (own row) | 74.6 ohm | 185 ohm | 50.0 ohm | input_switch |
 | input switch delay change | 10 ps max (own row) | 4.8 ps | 8.4 ps | 3.2 ps | input_switch |
 | delay change, 10 switches on 50 ohm | 10 ps max (own row) | 101 ps, unmet | 210 ps, unmet | 39 ps, unmet | input_switch |
-| power at 200 MS/s | 25 mW max | POWER_TOTAL | | | power |
-| transistor SNDR near Nyquist | reported | POWER_SNDR | | | power |
-| largest code error on the ramp | 1 LSB max | CONV_ERROR | not run | not run | converter |
-| ripple code shift | 1 LSB max | CONV_RIPPLE | not run | not run | converter |
-| recovery after power-down | 150 ns max | CONV_RECOVERY | not run | not run | converter |
+| power at 200 MS/s | 25 mW max | 11.9 mW | | | power |
+| transistor SNDR, 93.75 MHz, codes at 8 | reported | 29.0 dB | | | power |
+| largest code error on the ramp | 1 LSB max | not run | not run | not run | converter |
+| ripple code shift | 1 LSB max | not run | not run | not run | converter |
+| recovery after power-down | 150 ns max | not run | not run | not run | converter |
 | power-down current | 5 uA max at ff_hot | | | not run | converter |
-| residual preamp offset, 3 samples | 6 mV max | CAL_RESIDUAL | | | calibration |
+| residual preamp offset, 3 samples | 6 mV max | not run | | | calibration |
 
 Rows marked "own row" are the project's own checks of the design review's cases. "not run" means
-that the bench did not finish within this stage's runs (doc/simulation_budget.rst).
+that the bench did not finish within this stage's runs (doc/simulation_budget.rst). The power bench
+converts a 93.75 MHz tone of 32 samples with every preamp on the reset code 8, and its 11.9 mW is
+10.0 mW of analog core from ngspice and 1.9 mW of logic from OpenSTA at the run's thermometer
+toggle rate of 0.54.
 
 ## 3. Use
 
