@@ -67,7 +67,7 @@ the unit tests and `signoff run` on every configuration in signoff/.
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make converter` | set-up, build, converter bench at tt | about 2 hours |
+| `make converter` | set-up, build, converter bench at tt | over an hour |
 | `make ci` | set-up, build, unit tests, sign-off | see doc/simulation_budget.rst |
 
 `make converter CORNER=ss_cold` runs another corner. `make netlists`, `make cosim` and `make logic`
