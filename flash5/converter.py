@@ -79,10 +79,10 @@ def figures(folder):
     found["powerdown_current_ua"] = sum(found[name] for name in POWERDOWN_PARTS) + found["pd_logic_ua"]
 
     bits = [int(log[f"trim_bit{n}"] > schedule["vdd"] / 2) for n in range(32)]
-    codes = measure.trim_codes(bits)
-    for preamp, code in enumerate(codes):
-        found[f"trim_p{preamp}"] = code
-    found["trim_spread"] = max(abs(code - 8) for code in codes)
+    trims = measure.trim_codes(bits)
+    for preamp, trim in enumerate(trims):
+        found[f"trim_p{preamp}"] = trim
+    found["trim_spread"] = max(abs(trim - 8) for trim in trims)
     return found
 
 
