@@ -48,12 +48,12 @@ machine, as they do in CI. Times on an idle machine are shorter.
    * - converter
      - whole converter with the co-simulated logic
      - 1.82 us
-     - over 50 min, unfinished
+     - over 80 min, unfinished
      - 25 min
    * - calibration
      - whole converter with the co-simulated logic, mismatch
      - 1.50 us
-     - over 50 min, unfinished
+     - over 80 min, unfinished
      - 25 min a sample
 
 2. Where the time goes
@@ -82,7 +82,9 @@ benches.
 Until the last runs of this stage every long bench simulated its transient twice, because ngspice's
 batch mode runs a deck's .tran line again after a control block that has run it. The benches now
 end their control blocks with quit, and the times above are those of the first pass. The converter
-and calibration figures were taken before that fix and are at most halved by it.
+and calibration runs of this stage were stopped by a 90-minute time-out before their first
+transient had written its output, so each needs more than about 80 minutes of CPU for a single
+pass.
 
 CI gives the converter and calibration benches 95 minutes each, which keeps a whole CI run under
 its 120-minute limit. No run has yet shown them finishing within that, so their rows stand in
