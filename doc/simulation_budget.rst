@@ -86,12 +86,11 @@ and calibration runs of this stage were stopped by a 90-minute time-out before t
 transient had written its output, so each needs more than about 80 minutes of CPU for a single
 pass.
 
-CI gives the converter and calibration benches 95 minutes each, which keeps a whole CI run under
-its 120-minute limit. No run has yet shown them finishing within that, so their rows stand in
-signoff/pending with the reason, and `make converter` runs the converter outside CI. The power bench
-records 32 samples of a 93.75 MHz tone to stay well within its 60 minutes. A whole CI run is
-therefore expected to take up to about 100 minutes, against the 30-minute aim. No whole CI run was
-made with these settings.
+CI gives the converter and calibration benches 60 minutes each. A single pass of either needs more
+than 80 minutes of CPU, so both run out of time there, their rows stand in signoff/pending with the
+reason, and `make converter` runs the converter outside CI. The power bench records 32 samples of a
+93.75 MHz tone to stay well within its 60 minutes. A whole CI run is therefore expected to take
+about 65 minutes, against the 30-minute aim. No whole CI run was made with these settings.
 
 The way back to the budget lies in the circuit and the benches: fewer devices in the comparators
 and multiplexers, a shorter calibration in the converter bench, and a bench that splits its work
