@@ -72,7 +72,6 @@ vstart   start_s 0       {vdd}
 .meas tran pd_vrefh_a avg i(vrefh)   from={t_release-20n} to={t_release}
 .meas tran pd_vrefl_a avg i(vrefl)   from={t_release-20n} to={t_release}
 .meas tran pd_ibias_a avg i(vibias)  from={t_release-20n} to={t_release}
-.meas tran run_vdda_a avg i(vsupply) from={t_ramp}          to={t_ramp_end}
 
 * ------------------------------------------------------------------------------
 * Run

@@ -223,3 +223,31 @@ def test_comparator_refuses_an_inverted_chain(tmp_path):
     comparator_run(tmp_path, -4.0, 0.0)
     with pytest.raises((BenchError, ValueError)):
         comparator.figures(tmp_path)
+
+
+def power_run(folder, amplitude_lsb, vdda_current):
+    """An ideal converter on a coherent tone, with the bench's source currents in its log."""
+    count, cycles, t_start = 32, 15, 118.5e-9
+    stop = t_start + (count + 4) * PERIOD
+    time = np.arange(0, stop, STEP)
+    edges = edges_of(stop)
+    phase = 2 * np.pi * cycles / count * (edges - edges[edges > t_start][0]) / PERIOD + 0.3
+    codes = ideal(amplitude_lsb * np.sin(phase))
+    therm = [np.zeros_like(time) for _ in range(31)]
+    write(folder / "power.txt", time, [clock_wave(time)] + code_bits(time, edges, codes, 2) + therm)
+    (folder / "schedule.txt").write_text(f"t_start = {t_start}\nsamples = {count}\ncycles = {cycles}\nlsb = {LSB}\nvdd = {VDD}\n")
+    (folder / "run.log").write_text(f"vdda_a = {vdda_current}\nvrefh_a = -30e-6\nvrefl_a = 30e-6\n"
+                                    "ibias_a = 20e-6\nibias_v = 0.7\n")
+
+
+def test_power_adds_the_sources_and_the_logic(tmp_path, no_sta):
+    power_run(tmp_path, 15.36, -5e-3)
+    found = power.figures(tmp_path)
+    assert found["vdda_mw"] == pytest.approx(9.0)
+    # the ladder takes 30 uA from 1.25 V and returns it at 0.75 V
+    assert found["vrefh_mw"] + found["vrefl_mw"] == pytest.approx(0.015)
+    assert found["ibias_mw"] == pytest.approx(0.014)
+    assert found["total_mw"] == pytest.approx(9.029 + 1.0)
+    assert found["sndr_db"] > 25
+    power_run(tmp_path, 15.36, -10e-3)
+    assert power.figures(tmp_path)["vdda_mw"] == pytest.approx(18.0)
