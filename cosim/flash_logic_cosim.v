@@ -8,7 +8,7 @@
 module flash_logic_cosim (
     input  wire [3:0]  control,
     input  wire [30:0] therm,
-    output wire [6:0]  status,
+    output wire [7:0]  status,
     output wire [15:0] select7,
     output wire [15:0] select6,
     output wire [15:0] select5,
@@ -24,6 +24,7 @@ module flash_logic_cosim (
     wire [4:0]   code;
     wire         cal_mode;
     wire         cal_done;
+    wire         core_pd;
     wire [127:0] select;
     wire [31:0]  trim;
 
@@ -37,10 +38,11 @@ module flash_logic_cosim (
         .cal_mode  (cal_mode),
         .select    (select),
         .trim      (trim),
-        .cal_done  (cal_done)
+        .cal_done  (cal_done),
+        .core_pd   (core_pd)
     );
 
-    assign status = {code, cal_mode, cal_done};
+    assign status = {code, cal_mode, cal_done, core_pd};
     assign {select7, select6, select5, select4, select3, select2, select1, select0} = select;
     assign {trim_high, trim_low} = trim;
 

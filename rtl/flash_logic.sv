@@ -12,7 +12,8 @@ module flash_logic (
     output logic         cal_mode,
     output logic [127:0] select,
     output logic [31:0]  trim,
-    output logic         cal_done
+    output logic         cal_done,
+    output logic         core_pd
 );
 
     // -------------------------------------------------------------------------
@@ -49,7 +50,8 @@ module flash_logic (
         .decision  (decision),
         .cal_mode  (cal_mode),
         .trim      (trim),
-        .cal_done  (cal_done)
+        .cal_done  (cal_done),
+        .core_pd   (core_pd)
     );
 
     // -------------------------------------------------------------------------

@@ -11,7 +11,7 @@
 + TRIM20 TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-xcore VDDA VSSA VINP VINN VREFH VREFL IBIAS CLK PD CAL SEL127 SEL126 SEL125 SEL124 SEL123 SEL122
+xcore VDDA VSSA VINP VINN VREFH VREFL IBIAS CLK CORE_PD CAL SEL127 SEL126 SEL125 SEL124 SEL123 SEL122
 + SEL121 SEL120 SEL119 SEL118 SEL117 SEL116 SEL115 SEL114 SEL113 SEL112 SEL111 SEL110 SEL109 SEL108
 + SEL107 SEL106 SEL105 SEL104 SEL103 SEL102 SEL101 SEL100 SEL99 SEL98 SEL97 SEL96 SEL95 SEL94 SEL93
 + SEL92 SEL91 SEL90 SEL89 SEL88 SEL87 SEL86 SEL85 SEL84 SEL83 SEL82 SEL81 SEL80 SEL79 SEL78 SEL77
@@ -27,7 +27,7 @@ xcore VDDA VSSA VINP VINN VREFH VREFL IBIAS CLK PD CAL SEL127 SEL126 SEL125 SEL1
 xlogic CLKL RST_N PD CAL_START THERM31 THERM30 THERM29 THERM28 THERM27 THERM26 THERM25 THERM24
 + THERM23 THERM22 THERM21 THERM20 THERM19 THERM18 THERM17 THERM16 THERM15 THERM14 THERM13 THERM12
 + THERM11 THERM10 THERM9 THERM8 THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 CODE4 CODE3 CODE2
-+ CODE1 CODE0 CAL CAL_DONE SEL127 SEL126 SEL125 SEL124 SEL123 SEL122 SEL121 SEL120 SEL119 SEL118
++ CODE1 CODE0 CAL CAL_DONE CORE_PD SEL127 SEL126 SEL125 SEL124 SEL123 SEL122 SEL121 SEL120 SEL119 SEL118
 + SEL117 SEL116 SEL115 SEL114 SEL113 SEL112 SEL111 SEL110 SEL109 SEL108 SEL107 SEL106 SEL105 SEL104
 + SEL103 SEL102 SEL101 SEL100 SEL99 SEL98 SEL97 SEL96 SEL95 SEL94 SEL93 SEL92 SEL91 SEL90 SEL89
 + SEL88 SEL87 SEL86 SEL85 SEL84 SEL83 SEL82 SEL81 SEL80 SEL79 SEL78 SEL77 SEL76 SEL75 SEL74 SEL73

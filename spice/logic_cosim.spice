@@ -7,7 +7,7 @@
 + THERM23 THERM22 THERM21 THERM20 THERM19 THERM18 THERM17 THERM16
 + THERM15 THERM14 THERM13 THERM12 THERM11 THERM10 THERM9 THERM8
 + THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
-+ CODE4 CODE3 CODE2 CODE1 CODE0 CAL CAL_DONE
++ CODE4 CODE3 CODE2 CODE1 CODE0 CAL CAL_DONE CORE_PD
 + SEL127 SEL126 SEL125 SEL124 SEL123 SEL122 SEL121 SEL120
 + SEL119 SEL118 SEL117 SEL116 SEL115 SEL114 SEL113 SEL112
 + SEL111 SEL110 SEL109 SEL108 SEL107 SEL106 SEL105 SEL104
@@ -52,7 +52,7 @@ acore [
 + d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4
 + d_therm3 d_therm2 d_therm1
 + ] [
-+ d_code4 d_code3 d_code2 d_code1 d_code0 d_cal d_cal_done d_sel127
++ d_code4 d_code3 d_code2 d_code1 d_code0 d_cal d_cal_done d_core_pd d_sel127
 + d_sel126 d_sel125 d_sel124 d_sel123 d_sel122 d_sel121 d_sel120 d_sel119
 + d_sel118 d_sel117 d_sel116 d_sel115 d_sel114 d_sel113 d_sel112 d_sel111
 + d_sel110 d_sel109 d_sel108 d_sel107 d_sel106 d_sel105 d_sel104 d_sel103
@@ -98,7 +98,7 @@ ain [
 * ------------------------------------------------------------------------------
 
 aout [
-+ d_code4 d_code3 d_code2 d_code1 d_code0 d_cal d_cal_done d_sel127
++ d_code4 d_code3 d_code2 d_code1 d_code0 d_cal d_cal_done d_core_pd d_sel127
 + d_sel126 d_sel125 d_sel124 d_sel123 d_sel122 d_sel121 d_sel120 d_sel119
 + d_sel118 d_sel117 d_sel116 d_sel115 d_sel114 d_sel113 d_sel112 d_sel111
 + d_sel110 d_sel109 d_sel108 d_sel107 d_sel106 d_sel105 d_sel104 d_sel103
@@ -120,7 +120,7 @@ aout [
 + d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim9 d_trim8 d_trim7
 + d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + ] [
-+ CODE4 CODE3 CODE2 CODE1 CODE0 CAL CAL_DONE SEL127
++ CODE4 CODE3 CODE2 CODE1 CODE0 CAL CAL_DONE CORE_PD SEL127
 + SEL126 SEL125 SEL124 SEL123 SEL122 SEL121 SEL120 SEL119
 + SEL118 SEL117 SEL116 SEL115 SEL114 SEL113 SEL112 SEL111
 + SEL110 SEL109 SEL108 SEL107 SEL106 SEL105 SEL104 SEL103

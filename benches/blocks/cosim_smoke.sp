@@ -199,7 +199,7 @@ xlogic CLKL RST_N PD CAL_START
 + THERM23 THERM22 THERM21 THERM20 THERM19 THERM18 THERM17 THERM16
 + THERM15 THERM14 THERM13 THERM12 THERM11 THERM10 THERM9 THERM8
 + THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
-+ CODE4 CODE3 CODE2 CODE1 CODE0 CAL CAL_DONE
++ CODE4 CODE3 CODE2 CODE1 CODE0 CAL CAL_DONE CORE_PD
 + SEL127 SEL126 SEL125 SEL124 SEL123 SEL122 SEL121 SEL120
 + SEL119 SEL118 SEL117 SEL116 SEL115 SEL114 SEL113 SEL112
 + SEL111 SEL110 SEL109 SEL108 SEL107 SEL106 SEL105 SEL104
