@@ -14,6 +14,7 @@ comparator bench: comparator offset referred through the preamp gain
 .include ../build/netlist/gain_loop.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/clock_driver.spice
+.option klu
 
 * ------------------------------------------------------------------------------
 * Schedule

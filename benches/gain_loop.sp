@@ -10,6 +10,7 @@ gain_loop bench
 .include ../build/netlist/bias.spice
 .include ../build/netlist/gain_loop.spice
 .option num_threads=1
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supplies and references

@@ -7,18 +7,19 @@ tap_select bench: trim step settling into the preamp before the decision
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/tap_select.spice
 .include ../build/netlist/preamp.spice
+.option klu
 
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* The code is written at a clock edge at 1 ns and decided at the next edge,
-* 5 ns later.  The select lines move after the logic's clock-to-output and
-* decoder delay from OpenSTA before layout (ss 2.6 ns, tt 1.1 ns, ff 0.7 ns),
-* picked here by the corner's supply.
+* A trim bit takes three clocks.  The code is written at a clock edge at 1 ns
+* and decided by the comparator two edges later, 10 ns on.  The select lines
+* move after the logic's clock-to-output and decoder delay from OpenSTA before
+* layout (ss 2.6 ns, tt 1.1 ns, ff 0.7 ns), picked here by the corner's supply.
 
 .param vdd      = 1.8
 .param t_write  = 1n
-.param t_decide = {t_write + 5n}
+.param t_decide = {t_write + 10n}
 .param t_logic  = {vdd < 1.7 ? 2.6n : (vdd > 1.9 ? 0.7n : 1.1n)}
 .param t_select = {t_write + t_logic}
 
@@ -68,7 +69,7 @@ cwire_refp refp low 20f
 cwire_refn refn low 20f
 
 * ------------------------------------------------------------------------------
-* Error left at the decision and at 4.4 ns
+* Error left at the decision and one clock earlier
 * ------------------------------------------------------------------------------
 
 .tran 5p {t_decide + 30n}
@@ -76,10 +77,10 @@ cwire_refn refn low 20f
 .meas tran refn_final  find v(refn) at={t_decide + 28n}
 .meas tran refp_decide find v(refp) at={t_decide}
 .meas tran refn_decide find v(refn) at={t_decide}
-.meas tran refp_plan   find v(refp) at={t_select + 4.4n}
-.meas tran refn_plan   find v(refn) at={t_select + 4.4n}
+.meas tran refp_early  find v(refp) at={t_decide - 5n}
+.meas tran refn_early  find v(refn) at={t_decide - 5n}
 .meas tran settle_error_mv param='1e3*max(abs(refp_decide-refp_final), abs(refn_decide-refn_final))'
-.meas tran error_4n4_mv    param='1e3*max(abs(refp_plan-refp_final), abs(refn_plan-refn_final))'
+.meas tran error_early_mv  param='1e3*max(abs(refp_early-refp_final), abs(refn_early-refn_final))'
 .meas tran step_mv         param='1e3*(refp_final-refn_final)'
 
 .save v(refp) v(refn)

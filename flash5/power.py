@@ -7,15 +7,15 @@ import sys
 import numpy as np
 
 from . import logic, measure, report
-from .converter import CODE_DELAY, LATENCY
 from .waveforms import BenchError, at, codes_at, read_table, read_values, rising_edges
 
 THERMOMETER = [f"therm{n}" for n in range(1, 32)]
 COLUMNS = ["clk", "code4", "code3", "code2", "code1", "code0"] + THERMOMETER
-SCHEDULE = ["t_start", "samples", "cycles", "lsb", "vdd"]
+SCHEDULE = ["t_start", "t_low", "samples", "cycles", "cycles_low", "lsb", "vdd"]
 CURRENTS = ["vdda_a", "vrefh_a", "vrefl_a", "ibias_a", "ibias_v"]
 VREFH_V, VREFL_V = 1.25, 0.75
 DECISION_DELAY = 3e-9
+CLOCK_PERIOD = 5e-9
 
 
 def toggle_rate(decisions):
@@ -26,19 +26,30 @@ def toggle_rate(decisions):
     return float(np.abs(np.diff(decisions, axis=0)).mean())
 
 
+def record(table, edges, start, count, half):
+    """Sampling edges of the record that starts after 'start', and the codes that they gave."""
+    edges, latency = edges[edges > start], measure.OUTPUT_LATENCY
+    if edges.size < count + latency:
+        raise BenchError(f"the record after {start * 1e9:.1f} ns holds {edges.size} clock edges, "
+                         f"fewer than {count + latency}")
+    samples, outputs = edges[:count], edges[latency:count + latency]
+    bits = [table[name] for name in COLUMNS[1:6]]
+    codes = codes_at(table["time"], bits, outputs + measure.OUTPUT_READ_DELAY, half)
+    return samples, codes
+
+
 def figures(folder):
     table = read_table(folder / "power.txt", COLUMNS)
     schedule = read_values(folder / "schedule.txt", SCHEDULE)
     log = read_values(folder / "run.log", CURRENTS)
     time, half = table["time"], schedule["vdd"] / 2
-    count, cycles = int(schedule["samples"]), int(schedule["cycles"])
+    count = int(schedule["samples"])
+    if schedule["t_low"] < schedule["t_start"] + count * CLOCK_PERIOD:
+        raise BenchError("the low-frequency record starts inside the near-Nyquist record")
 
     edges = rising_edges(time, table["clk"], half)
-    edges = edges[edges > schedule["t_start"]]
-    if edges.size < count + LATENCY:
-        raise BenchError(f"the record holds {edges.size} clock edges, fewer than {count + LATENCY}")
-    samples, outputs = edges[:count], edges[LATENCY:count + LATENCY]
-    codes = codes_at(time, [table[name] for name in COLUMNS[1:6]], outputs + CODE_DELAY, half)
+    samples, codes = record(table, edges, schedule["t_start"], count, half)
+    _, codes_low = record(table, edges, schedule["t_low"], count, half)
     decisions = np.stack([at(time, table[name], samples + DECISION_DELAY) > half for name in THERMOMETER], axis=1)
 
     # Power that each source delivers; the bias source pushes its current into the pin
@@ -46,7 +57,8 @@ def figures(folder):
              "vrefl_mw": -VREFL_V * log["vrefl_a"] * 1e3, "ibias_mw": log["ibias_v"] * log["ibias_a"] * 1e3}
     found["analog_mw"] = sum(found.values())
     found["code_low"], found["code_high"] = int(codes.min()), int(codes.max())
-    found["sndr_db"] = measure.sndr_db(codes, cycles)
+    found["sndr_db"] = measure.sndr_db(codes, int(schedule["cycles"]))
+    found["sndr_low_db"] = measure.sndr_db(codes_low, int(schedule["cycles_low"]))
     found["therm_toggle_rate"] = toggle_rate(decisions)
     found["logic_mw"] = logic.power_mw(found["therm_toggle_rate"], folder)
     found["total_mw"] = found["analog_mw"] + found["logic_mw"]

@@ -15,10 +15,8 @@ class BenchError(Exception):
     """A bench's output is missing or cannot be read, so no figure can be given."""
 
 
-def read_table(path, names):
-    """The columns of an ngspice wrdata file as {name: array}, with 'time' first.
-
-    wrdata writes a time column before every vector, so a file of n vectors has 2n columns."""
+def read_numbers(path):
+    """A whitespace table of finite numbers as a 2-D array."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
@@ -26,10 +24,18 @@ def read_table(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path} is not a table of numbers: {error}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
-        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds values that are not finite")
+    return data
+
+
+def read_table(path, names):
+    """The columns of an ngspice wrdata file as {name: array}, with 'time' first.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns."""
+    data = read_numbers(path)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
     table = {"time": data[:, 0]}
     table.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
     if np.any(np.diff(table["time"]) <= 0):
