@@ -5,27 +5,30 @@ calibration bench: residual preamp offset after calibration
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include common/fixture.spice
+.option klu
 
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* After calibration the input climbs through each preamp's threshold in turn,
-* 1.5 mV a clock over 13 clocks, so a crossing is known to 0.75 mV.  Preamp m
-* sits at (4m - 14) LSB.
+* After calibration the input steps through each preamp's threshold in turn,
+* 12 levels 1.5 mV apart, so a crossing is known to 0.75 mV.  Each level is
+* set 0.5 ns after a clock edge and held for the whole clock, so the
+* decision at the next edge sees it settled and the probe adds no delay.
+* A window opens with two clocks at its lowest level to settle the jump from
+* the previous preamp.  Preamp m sits at (4m - 14) LSB.
 
 .param vdd        = 1.8
 .param vcm        = 1.0
 .param lsb        = 31.25m
-.param t_reset    = 38.5n
-.param t_probe    = 918.5n
+.param t_reset    = 18.5n
+.param t_probe    = 471.5n
 .param t_window   = 70n
-.param t_span     = 65n
-.param v_half     = 9.75m
+.param v_step     = 1.5m
+.param v_low      = -8.25m
 .param t_trims    = {t_probe}
-.param t_stop     = {t_probe + 8*t_window + 10n}
+.param t_stop     = {t_probe + 8*t_window + 5n}
 .csparam t_probe  = {t_probe}
 .csparam t_window = {t_window}
-.csparam t_span   = {t_span}
 .csparam lsb      = {lsb}
 .csparam vdd      = {vdd}
 
@@ -35,18 +38,153 @@ calibration bench: residual preamp offset after calibration
 
 vsupply  supply  0       pwl(0 0 1n 0 11n {vdd})
 rsupply  supply  vdda    1
-vdiff    diff    0       pwl(0 0 200n 0 {t_probe} {-14*lsb-v_half}
-+ {t_probe+0*t_window+t_span} {-14*lsb+v_half} {t_probe+1*t_window} {-10*lsb-v_half}
-+ {t_probe+1*t_window+t_span} {-10*lsb+v_half} {t_probe+2*t_window} { -6*lsb-v_half}
-+ {t_probe+2*t_window+t_span} { -6*lsb+v_half} {t_probe+3*t_window} { -2*lsb-v_half}
-+ {t_probe+3*t_window+t_span} { -2*lsb+v_half} {t_probe+4*t_window} {  2*lsb-v_half}
-+ {t_probe+4*t_window+t_span} {  2*lsb+v_half} {t_probe+5*t_window} {  6*lsb-v_half}
-+ {t_probe+5*t_window+t_span} {  6*lsb+v_half} {t_probe+6*t_window} { 10*lsb-v_half}
-+ {t_probe+6*t_window+t_span} { 10*lsb+v_half} {t_probe+7*t_window} { 14*lsb-v_half}
-+ {t_probe+7*t_window+t_span} { 14*lsb+v_half})
 vreset   rst_s   0       pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
 vpd      pd_s    0       0
 vstart   start_s 0       {vdd}
+
+* Staircase of the probe windows
+vdiff    diff    0       pwl(0 0 200n 0 {t_probe-10n} {-14*lsb+v_low}
++ {t_probe+0*t_window+0*5n} {-14*lsb+v_low+0*v_step}
++ {t_probe+0*t_window+3*5n-100p} {-14*lsb+v_low+0*v_step} {t_probe+0*t_window+3*5n} {-14*lsb+v_low+1*v_step}
++ {t_probe+0*t_window+4*5n-100p} {-14*lsb+v_low+1*v_step} {t_probe+0*t_window+4*5n} {-14*lsb+v_low+2*v_step}
++ {t_probe+0*t_window+5*5n-100p} {-14*lsb+v_low+2*v_step} {t_probe+0*t_window+5*5n} {-14*lsb+v_low+3*v_step}
++ {t_probe+0*t_window+6*5n-100p} {-14*lsb+v_low+3*v_step} {t_probe+0*t_window+6*5n} {-14*lsb+v_low+4*v_step}
++ {t_probe+0*t_window+7*5n-100p} {-14*lsb+v_low+4*v_step} {t_probe+0*t_window+7*5n} {-14*lsb+v_low+5*v_step}
++ {t_probe+0*t_window+8*5n-100p} {-14*lsb+v_low+5*v_step} {t_probe+0*t_window+8*5n} {-14*lsb+v_low+6*v_step}
++ {t_probe+0*t_window+9*5n-100p} {-14*lsb+v_low+6*v_step} {t_probe+0*t_window+9*5n} {-14*lsb+v_low+7*v_step}
++ {t_probe+0*t_window+10*5n-100p} {-14*lsb+v_low+7*v_step} {t_probe+0*t_window+10*5n} {-14*lsb+v_low+8*v_step}
++ {t_probe+0*t_window+11*5n-100p} {-14*lsb+v_low+8*v_step} {t_probe+0*t_window+11*5n} {-14*lsb+v_low+9*v_step}
++ {t_probe+0*t_window+12*5n-100p} {-14*lsb+v_low+9*v_step} {t_probe+0*t_window+12*5n} {-14*lsb+v_low+10*v_step}
++ {t_probe+0*t_window+13*5n-100p} {-14*lsb+v_low+10*v_step} {t_probe+0*t_window+13*5n} {-14*lsb+v_low+11*v_step}
++ {t_probe+1*t_window-100p} {-14*lsb+v_low+11*v_step}
++ {t_probe+1*t_window+0*5n} {-10*lsb+v_low+0*v_step}
++ {t_probe+1*t_window+3*5n-100p} {-10*lsb+v_low+0*v_step} {t_probe+1*t_window+3*5n} {-10*lsb+v_low+1*v_step}
++ {t_probe+1*t_window+4*5n-100p} {-10*lsb+v_low+1*v_step} {t_probe+1*t_window+4*5n} {-10*lsb+v_low+2*v_step}
++ {t_probe+1*t_window+5*5n-100p} {-10*lsb+v_low+2*v_step} {t_probe+1*t_window+5*5n} {-10*lsb+v_low+3*v_step}
++ {t_probe+1*t_window+6*5n-100p} {-10*lsb+v_low+3*v_step} {t_probe+1*t_window+6*5n} {-10*lsb+v_low+4*v_step}
++ {t_probe+1*t_window+7*5n-100p} {-10*lsb+v_low+4*v_step} {t_probe+1*t_window+7*5n} {-10*lsb+v_low+5*v_step}
++ {t_probe+1*t_window+8*5n-100p} {-10*lsb+v_low+5*v_step} {t_probe+1*t_window+8*5n} {-10*lsb+v_low+6*v_step}
++ {t_probe+1*t_window+9*5n-100p} {-10*lsb+v_low+6*v_step} {t_probe+1*t_window+9*5n} {-10*lsb+v_low+7*v_step}
++ {t_probe+1*t_window+10*5n-100p} {-10*lsb+v_low+7*v_step} {t_probe+1*t_window+10*5n} {-10*lsb+v_low+8*v_step}
++ {t_probe+1*t_window+11*5n-100p} {-10*lsb+v_low+8*v_step} {t_probe+1*t_window+11*5n} {-10*lsb+v_low+9*v_step}
++ {t_probe+1*t_window+12*5n-100p} {-10*lsb+v_low+9*v_step} {t_probe+1*t_window+12*5n} {-10*lsb+v_low+10*v_step}
++ {t_probe+1*t_window+13*5n-100p} {-10*lsb+v_low+10*v_step} {t_probe+1*t_window+13*5n} {-10*lsb+v_low+11*v_step}
++ {t_probe+2*t_window-100p} {-10*lsb+v_low+11*v_step}
++ {t_probe+2*t_window+0*5n} {-6*lsb+v_low+0*v_step}
++ {t_probe+2*t_window+3*5n-100p} {-6*lsb+v_low+0*v_step} {t_probe+2*t_window+3*5n} {-6*lsb+v_low+1*v_step}
++ {t_probe+2*t_window+4*5n-100p} {-6*lsb+v_low+1*v_step} {t_probe+2*t_window+4*5n} {-6*lsb+v_low+2*v_step}
++ {t_probe+2*t_window+5*5n-100p} {-6*lsb+v_low+2*v_step} {t_probe+2*t_window+5*5n} {-6*lsb+v_low+3*v_step}
++ {t_probe+2*t_window+6*5n-100p} {-6*lsb+v_low+3*v_step} {t_probe+2*t_window+6*5n} {-6*lsb+v_low+4*v_step}
++ {t_probe+2*t_window+7*5n-100p} {-6*lsb+v_low+4*v_step} {t_probe+2*t_window+7*5n} {-6*lsb+v_low+5*v_step}
++ {t_probe+2*t_window+8*5n-100p} {-6*lsb+v_low+5*v_step} {t_probe+2*t_window+8*5n} {-6*lsb+v_low+6*v_step}
++ {t_probe+2*t_window+9*5n-100p} {-6*lsb+v_low+6*v_step} {t_probe+2*t_window+9*5n} {-6*lsb+v_low+7*v_step}
++ {t_probe+2*t_window+10*5n-100p} {-6*lsb+v_low+7*v_step} {t_probe+2*t_window+10*5n} {-6*lsb+v_low+8*v_step}
++ {t_probe+2*t_window+11*5n-100p} {-6*lsb+v_low+8*v_step} {t_probe+2*t_window+11*5n} {-6*lsb+v_low+9*v_step}
++ {t_probe+2*t_window+12*5n-100p} {-6*lsb+v_low+9*v_step} {t_probe+2*t_window+12*5n} {-6*lsb+v_low+10*v_step}
++ {t_probe+2*t_window+13*5n-100p} {-6*lsb+v_low+10*v_step} {t_probe+2*t_window+13*5n} {-6*lsb+v_low+11*v_step}
++ {t_probe+3*t_window-100p} {-6*lsb+v_low+11*v_step}
++ {t_probe+3*t_window+0*5n} {-2*lsb+v_low+0*v_step}
++ {t_probe+3*t_window+3*5n-100p} {-2*lsb+v_low+0*v_step} {t_probe+3*t_window+3*5n} {-2*lsb+v_low+1*v_step}
++ {t_probe+3*t_window+4*5n-100p} {-2*lsb+v_low+1*v_step} {t_probe+3*t_window+4*5n} {-2*lsb+v_low+2*v_step}
++ {t_probe+3*t_window+5*5n-100p} {-2*lsb+v_low+2*v_step} {t_probe+3*t_window+5*5n} {-2*lsb+v_low+3*v_step}
++ {t_probe+3*t_window+6*5n-100p} {-2*lsb+v_low+3*v_step} {t_probe+3*t_window+6*5n} {-2*lsb+v_low+4*v_step}
++ {t_probe+3*t_window+7*5n-100p} {-2*lsb+v_low+4*v_step} {t_probe+3*t_window+7*5n} {-2*lsb+v_low+5*v_step}
++ {t_probe+3*t_window+8*5n-100p} {-2*lsb+v_low+5*v_step} {t_probe+3*t_window+8*5n} {-2*lsb+v_low+6*v_step}
++ {t_probe+3*t_window+9*5n-100p} {-2*lsb+v_low+6*v_step} {t_probe+3*t_window+9*5n} {-2*lsb+v_low+7*v_step}
++ {t_probe+3*t_window+10*5n-100p} {-2*lsb+v_low+7*v_step} {t_probe+3*t_window+10*5n} {-2*lsb+v_low+8*v_step}
++ {t_probe+3*t_window+11*5n-100p} {-2*lsb+v_low+8*v_step} {t_probe+3*t_window+11*5n} {-2*lsb+v_low+9*v_step}
++ {t_probe+3*t_window+12*5n-100p} {-2*lsb+v_low+9*v_step} {t_probe+3*t_window+12*5n} {-2*lsb+v_low+10*v_step}
++ {t_probe+3*t_window+13*5n-100p} {-2*lsb+v_low+10*v_step} {t_probe+3*t_window+13*5n} {-2*lsb+v_low+11*v_step}
++ {t_probe+4*t_window-100p} {-2*lsb+v_low+11*v_step}
++ {t_probe+4*t_window+0*5n} {2*lsb+v_low+0*v_step}
++ {t_probe+4*t_window+3*5n-100p} {2*lsb+v_low+0*v_step} {t_probe+4*t_window+3*5n} {2*lsb+v_low+1*v_step}
++ {t_probe+4*t_window+4*5n-100p} {2*lsb+v_low+1*v_step} {t_probe+4*t_window+4*5n} {2*lsb+v_low+2*v_step}
++ {t_probe+4*t_window+5*5n-100p} {2*lsb+v_low+2*v_step} {t_probe+4*t_window+5*5n} {2*lsb+v_low+3*v_step}
++ {t_probe+4*t_window+6*5n-100p} {2*lsb+v_low+3*v_step} {t_probe+4*t_window+6*5n} {2*lsb+v_low+4*v_step}
++ {t_probe+4*t_window+7*5n-100p} {2*lsb+v_low+4*v_step} {t_probe+4*t_window+7*5n} {2*lsb+v_low+5*v_step}
++ {t_probe+4*t_window+8*5n-100p} {2*lsb+v_low+5*v_step} {t_probe+4*t_window+8*5n} {2*lsb+v_low+6*v_step}
++ {t_probe+4*t_window+9*5n-100p} {2*lsb+v_low+6*v_step} {t_probe+4*t_window+9*5n} {2*lsb+v_low+7*v_step}
++ {t_probe+4*t_window+10*5n-100p} {2*lsb+v_low+7*v_step} {t_probe+4*t_window+10*5n} {2*lsb+v_low+8*v_step}
++ {t_probe+4*t_window+11*5n-100p} {2*lsb+v_low+8*v_step} {t_probe+4*t_window+11*5n} {2*lsb+v_low+9*v_step}
++ {t_probe+4*t_window+12*5n-100p} {2*lsb+v_low+9*v_step} {t_probe+4*t_window+12*5n} {2*lsb+v_low+10*v_step}
++ {t_probe+4*t_window+13*5n-100p} {2*lsb+v_low+10*v_step} {t_probe+4*t_window+13*5n} {2*lsb+v_low+11*v_step}
++ {t_probe+5*t_window-100p} {2*lsb+v_low+11*v_step}
++ {t_probe+5*t_window+0*5n} {6*lsb+v_low+0*v_step}
++ {t_probe+5*t_window+3*5n-100p} {6*lsb+v_low+0*v_step} {t_probe+5*t_window+3*5n} {6*lsb+v_low+1*v_step}
++ {t_probe+5*t_window+4*5n-100p} {6*lsb+v_low+1*v_step} {t_probe+5*t_window+4*5n} {6*lsb+v_low+2*v_step}
++ {t_probe+5*t_window+5*5n-100p} {6*lsb+v_low+2*v_step} {t_probe+5*t_window+5*5n} {6*lsb+v_low+3*v_step}
++ {t_probe+5*t_window+6*5n-100p} {6*lsb+v_low+3*v_step} {t_probe+5*t_window+6*5n} {6*lsb+v_low+4*v_step}
++ {t_probe+5*t_window+7*5n-100p} {6*lsb+v_low+4*v_step} {t_probe+5*t_window+7*5n} {6*lsb+v_low+5*v_step}
++ {t_probe+5*t_window+8*5n-100p} {6*lsb+v_low+5*v_step} {t_probe+5*t_window+8*5n} {6*lsb+v_low+6*v_step}
++ {t_probe+5*t_window+9*5n-100p} {6*lsb+v_low+6*v_step} {t_probe+5*t_window+9*5n} {6*lsb+v_low+7*v_step}
++ {t_probe+5*t_window+10*5n-100p} {6*lsb+v_low+7*v_step} {t_probe+5*t_window+10*5n} {6*lsb+v_low+8*v_step}
++ {t_probe+5*t_window+11*5n-100p} {6*lsb+v_low+8*v_step} {t_probe+5*t_window+11*5n} {6*lsb+v_low+9*v_step}
++ {t_probe+5*t_window+12*5n-100p} {6*lsb+v_low+9*v_step} {t_probe+5*t_window+12*5n} {6*lsb+v_low+10*v_step}
++ {t_probe+5*t_window+13*5n-100p} {6*lsb+v_low+10*v_step} {t_probe+5*t_window+13*5n} {6*lsb+v_low+11*v_step}
++ {t_probe+6*t_window-100p} {6*lsb+v_low+11*v_step}
++ {t_probe+6*t_window+0*5n} {10*lsb+v_low+0*v_step}
++ {t_probe+6*t_window+3*5n-100p} {10*lsb+v_low+0*v_step} {t_probe+6*t_window+3*5n} {10*lsb+v_low+1*v_step}
++ {t_probe+6*t_window+4*5n-100p} {10*lsb+v_low+1*v_step} {t_probe+6*t_window+4*5n} {10*lsb+v_low+2*v_step}
++ {t_probe+6*t_window+5*5n-100p} {10*lsb+v_low+2*v_step} {t_probe+6*t_window+5*5n} {10*lsb+v_low+3*v_step}
++ {t_probe+6*t_window+6*5n-100p} {10*lsb+v_low+3*v_step} {t_probe+6*t_window+6*5n} {10*lsb+v_low+4*v_step}
++ {t_probe+6*t_window+7*5n-100p} {10*lsb+v_low+4*v_step} {t_probe+6*t_window+7*5n} {10*lsb+v_low+5*v_step}
++ {t_probe+6*t_window+8*5n-100p} {10*lsb+v_low+5*v_step} {t_probe+6*t_window+8*5n} {10*lsb+v_low+6*v_step}
++ {t_probe+6*t_window+9*5n-100p} {10*lsb+v_low+6*v_step} {t_probe+6*t_window+9*5n} {10*lsb+v_low+7*v_step}
++ {t_probe+6*t_window+10*5n-100p} {10*lsb+v_low+7*v_step} {t_probe+6*t_window+10*5n} {10*lsb+v_low+8*v_step}
++ {t_probe+6*t_window+11*5n-100p} {10*lsb+v_low+8*v_step} {t_probe+6*t_window+11*5n} {10*lsb+v_low+9*v_step}
++ {t_probe+6*t_window+12*5n-100p} {10*lsb+v_low+9*v_step} {t_probe+6*t_window+12*5n} {10*lsb+v_low+10*v_step}
++ {t_probe+6*t_window+13*5n-100p} {10*lsb+v_low+10*v_step} {t_probe+6*t_window+13*5n} {10*lsb+v_low+11*v_step}
++ {t_probe+7*t_window-100p} {10*lsb+v_low+11*v_step}
++ {t_probe+7*t_window+0*5n} {14*lsb+v_low+0*v_step}
++ {t_probe+7*t_window+3*5n-100p} {14*lsb+v_low+0*v_step} {t_probe+7*t_window+3*5n} {14*lsb+v_low+1*v_step}
++ {t_probe+7*t_window+4*5n-100p} {14*lsb+v_low+1*v_step} {t_probe+7*t_window+4*5n} {14*lsb+v_low+2*v_step}
++ {t_probe+7*t_window+5*5n-100p} {14*lsb+v_low+2*v_step} {t_probe+7*t_window+5*5n} {14*lsb+v_low+3*v_step}
++ {t_probe+7*t_window+6*5n-100p} {14*lsb+v_low+3*v_step} {t_probe+7*t_window+6*5n} {14*lsb+v_low+4*v_step}
++ {t_probe+7*t_window+7*5n-100p} {14*lsb+v_low+4*v_step} {t_probe+7*t_window+7*5n} {14*lsb+v_low+5*v_step}
++ {t_probe+7*t_window+8*5n-100p} {14*lsb+v_low+5*v_step} {t_probe+7*t_window+8*5n} {14*lsb+v_low+6*v_step}
++ {t_probe+7*t_window+9*5n-100p} {14*lsb+v_low+6*v_step} {t_probe+7*t_window+9*5n} {14*lsb+v_low+7*v_step}
++ {t_probe+7*t_window+10*5n-100p} {14*lsb+v_low+7*v_step} {t_probe+7*t_window+10*5n} {14*lsb+v_low+8*v_step}
++ {t_probe+7*t_window+11*5n-100p} {14*lsb+v_low+8*v_step} {t_probe+7*t_window+11*5n} {14*lsb+v_low+9*v_step}
++ {t_probe+7*t_window+12*5n-100p} {14*lsb+v_low+9*v_step} {t_probe+7*t_window+12*5n} {14*lsb+v_low+10*v_step}
++ {t_probe+7*t_window+13*5n-100p} {14*lsb+v_low+10*v_step} {t_probe+7*t_window+13*5n} {14*lsb+v_low+11*v_step}
++ {t_probe+8*t_window-100p} {14*lsb+v_low+11*v_step})
+
+* ------------------------------------------------------------------------------
+* Stored trim codes
+* ------------------------------------------------------------------------------
+
+.meas tran trim_bit0  find v(trim0)  at={t_trims}
+.meas tran trim_bit1  find v(trim1)  at={t_trims}
+.meas tran trim_bit2  find v(trim2)  at={t_trims}
+.meas tran trim_bit3  find v(trim3)  at={t_trims}
+.meas tran trim_bit4  find v(trim4)  at={t_trims}
+.meas tran trim_bit5  find v(trim5)  at={t_trims}
+.meas tran trim_bit6  find v(trim6)  at={t_trims}
+.meas tran trim_bit7  find v(trim7)  at={t_trims}
+.meas tran trim_bit8  find v(trim8)  at={t_trims}
+.meas tran trim_bit9  find v(trim9)  at={t_trims}
+.meas tran trim_bit10 find v(trim10) at={t_trims}
+.meas tran trim_bit11 find v(trim11) at={t_trims}
+.meas tran trim_bit12 find v(trim12) at={t_trims}
+.meas tran trim_bit13 find v(trim13) at={t_trims}
+.meas tran trim_bit14 find v(trim14) at={t_trims}
+.meas tran trim_bit15 find v(trim15) at={t_trims}
+.meas tran trim_bit16 find v(trim16) at={t_trims}
+.meas tran trim_bit17 find v(trim17) at={t_trims}
+.meas tran trim_bit18 find v(trim18) at={t_trims}
+.meas tran trim_bit19 find v(trim19) at={t_trims}
+.meas tran trim_bit20 find v(trim20) at={t_trims}
+.meas tran trim_bit21 find v(trim21) at={t_trims}
+.meas tran trim_bit22 find v(trim22) at={t_trims}
+.meas tran trim_bit23 find v(trim23) at={t_trims}
+.meas tran trim_bit24 find v(trim24) at={t_trims}
+.meas tran trim_bit25 find v(trim25) at={t_trims}
+.meas tran trim_bit26 find v(trim26) at={t_trims}
+.meas tran trim_bit27 find v(trim27) at={t_trims}
+.meas tran trim_bit28 find v(trim28) at={t_trims}
+.meas tran trim_bit29 find v(trim29) at={t_trims}
+.meas tran trim_bit30 find v(trim30) at={t_trims}
+.meas tran trim_bit31 find v(trim31) at={t_trims}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -56,18 +194,29 @@ vstart   start_s 0       {vdd}
 
 .control
 set num_threads=1
-save v(diff) v(clk) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10) v(xflash.therm14)
+save v(diff) v(clk) v(xflash.cal) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10) v(xflash.therm14)
 + v(xflash.therm18) v(xflash.therm22) v(xflash.therm26) v(xflash.therm30) v(cal_done)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
 + v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18)
 + v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27)
 + v(trim28) v(trim29) v(trim30) v(trim31)
 run
-print t_probe t_window t_span lsb vdd > schedule.txt
-linearize v(diff) v(clk) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10) v(xflash.therm14)
-+ v(xflash.therm18) v(xflash.therm22) v(xflash.therm26) v(xflash.therm30)
-wrdata calibration.txt v(diff) v(clk) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10)
+set simulation = $curplot
+print t_probe t_window lsb vdd > schedule.txt
+linearize v(diff) v(clk) v(xflash.cal) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10)
 + v(xflash.therm14) v(xflash.therm18) v(xflash.therm22) v(xflash.therm26) v(xflash.therm30)
+wrdata calibration.txt v(diff) v(clk) v(xflash.cal) v(xflash.therm2) v(xflash.therm6) v(xflash.therm10)
++ v(xflash.therm14) v(xflash.therm18) v(xflash.therm22) v(xflash.therm26) v(xflash.therm30)
+* linearize leaves its own plot current, so go back to the run's
+setplot $simulation
+linearize v(xflash.cal) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
++ v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16)
++ v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26)
++ v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
+wrdata calibration_trace.txt v(xflash.cal) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
++ v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14)
++ v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24)
++ v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
 * Batch mode would run the .tran line once more after this block
 quit
 .endc

@@ -4,9 +4,16 @@
 
 import numpy as np
 
+from .waveforms import BenchError, at, codes_at, rising_edges
+
 LEVELS = 32
 LSB_V = 0.03125
 TRIM_STEP_V = 2 * LSB_V / 8
+CLOCK_PERIOD = 5e-9
+OUTPUT_LATENCY = 2
+# Codes are read late in the cycle, after the logic's slowest output delay
+OUTPUT_READ_DELAY = 4e-9
+INPUT_READ_DELAY = 0.1e-9
 
 
 def bin_error(inputs_lsb, codes):
@@ -100,3 +107,48 @@ def sndr_db(codes, cycles):
     if rest <= 0:
         return float("inf")
     return float(10 * np.log10(signal / rest))
+
+
+def clocked_codes(time, clock, diff, bits, lsb, vdd):
+    """Sampling edges, the input in LSB at each, the code it gave and the edge that put the code out.
+
+    Sample k's code is read at edge k + 2, after the logic's output delay. bits are the code waveforms,
+    most significant first. Samples whose code is not out before the end of the run are dropped."""
+    time, half = np.asarray(time, dtype=float), vdd / 2
+    edges = rising_edges(time, np.asarray(clock, dtype=float), half)
+    edges = edges[edges + OUTPUT_READ_DELAY < time[-1]]
+    if edges.size <= OUTPUT_LATENCY:
+        raise BenchError(f"the run holds {edges.size} clock edges, too few for a code")
+    samples, outputs = edges[:-OUTPUT_LATENCY], edges[OUTPUT_LATENCY:]
+    inputs = at(time, diff, samples + INPUT_READ_DELAY) / lsb
+    codes = codes_at(time, bits, outputs + OUTPUT_READ_DELAY, half)
+    return samples, inputs, codes, outputs
+
+
+def average_current(time, charge, start, stop):
+    """Mean current over [start, stop] from the waveform of the charge that a meter integrated."""
+    time, charge = np.asarray(time, dtype=float), np.asarray(charge, dtype=float)
+    if not start < stop:
+        raise ValueError("a window must end after it starts")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    begin, end = np.interp([start, stop], time, charge)
+    return float((end - begin) / (stop - start))
+
+
+def relative_change_pct(early, late):
+    """Change from an early to a late value, in percent of the late value."""
+    if late <= 0:
+        raise ValueError("the late value must be positive")
+    return float(100 * abs(early - late) / late)
+
+
+def first_rise(time, signal, level, start):
+    """First time at or after start at which signal rises through level, or None."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    crossings = time[index] + share * (time[index + 1] - time[index])
+    crossings = crossings[crossings >= start]
+    return float(crossings[0]) if crossings.size else None

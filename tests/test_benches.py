@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from flash5 import calibration, comparator, converter, logic, power
+from flash5 import calibration, comparator, converter, power
 from flash5.waveforms import BenchError
 
 VDD, LSB, PERIOD = 1.8, 31.25e-3, 5e-9
@@ -36,85 +36,74 @@ def code_bits(time, edges, codes, latency):
     return [np.where((held >> bit) & 1, VDD, 0.0) for bit in (4, 3, 2, 1, 0)]
 
 
-@pytest.fixture
-def no_sta(monkeypatch):
-    monkeypatch.setattr(logic, "leakage_ua", lambda process, folder: 0.5)
-    monkeypatch.setattr(logic, "power_mw", lambda rate, folder: 1.0)
-
-
 # ------------------------------------------------------------------------------
 # Converter
 # ------------------------------------------------------------------------------
 
-SCHEDULE = dict(t_ramp=920e-9, t_ramp_end=1470e-9, t_mid=1472.5e-9, t_rip_mid=1510e-9,
-                t_quarter=1562.5e-9, t_rip_qtr=1600e-9, t_release=1732.5e-9, lsb=LSB, vdd=VDD)
+SCHEDULE = dict(t_ramp=467.5e-9, t_ramp_end=997.5e-9, lsb=LSB, vdd=VDD)
 
 
-def converter_run(folder, disturb=None, late=0, trim=8):
-    """A converter that is ideal unless disturb(edge, code) changes a code; 'late' codes are held after release."""
-    stop = 1925e-9
+def converter_run(folder, disturb=None, trim=8, done=447e-9):
+    """A converter that is ideal unless disturb(edge, code) changes a code, calibrated until 'done'."""
+    stop = 1012.5e-9
     time = np.arange(0, stop, STEP)
-    diff = np.interp(time, [0, 920e-9, 1470e-9, 1472.4e-9, 1472.5e-9, 1562.4e-9, 1562.5e-9, 1652.4e-9, 1652.5e-9,
-                            1702.4e-9, 1702.5e-9, stop],
-                     np.array([0, -17.6, 17.6, 17.6, 0.5, 0.5, -7.5, -7.5, 0.5, 0.5, 8.5, 8.5]) * LSB)
+    diff = np.interp(time, [0, 200e-9, 467.5e-9, 997.5e-9, stop], np.array([0, 0, -16.96, 16.96, 16.96]) * LSB)
     edges = edges_of(stop)
     inputs = np.interp(edges + 0.1e-9, time, diff) / LSB
     codes = ideal(inputs)
     if disturb:
         codes = np.array([disturb(edge, code) for edge, code in zip(edges, codes)])
-    release = SCHEDULE["t_release"]
-    held = (edges > release - 2 * PERIOD) & (edges < release - 2 * PERIOD + late * PERIOD)
-    codes[held] = 16
-    pd = np.where((time > 1672.5e-9) & (time < release), VDD, 0.0)
-    ripple = np.where(((time > 1510e-9) & (time < 1561e-9)) | ((time > 1600e-9) & (time < 1651e-9)), 0.025, 0.0)
-    columns = [diff, clock_wave(time), pd, np.zeros_like(time), ripple] + code_bits(time, edges, codes, 2)
+    cal = np.where((time > 186e-9) & (time < done), VDD, 0.0)
+    columns = [diff, clock_wave(time), cal] + code_bits(time, edges, codes, 2)
     write(folder / "converter.txt", time, columns)
     (folder / "schedule.txt").write_text("".join(f"{name} = {value:.9e}\n" for name, value in SCHEDULE.items()))
     bits = [(trim >> (n % 4)) & 1 for n in range(32)]
-    lines = [f"pd_vdda_a = -1.0e-6\npd_vrefh_a = -0.25e-6\npd_vrefl_a = 0.125e-6\npd_ibias_a = 0.0625e-6\n"]
-    lines += [f"trim_bit{n} = {VDD * bit:.3f}\n" for n, bit in enumerate(bits)]
+    trace = [cal, np.zeros_like(time), np.where(time >= done, VDD, 0.0), np.full_like(time, 0.6)]
+    trace += [np.full_like(time, VDD * bit) for bit in bits]
+    write(folder / "calibration_trace.txt", time, trace)
+    lines = [f"trim_bit{n} = {VDD * bit:.3f}\n" for n, bit in enumerate(bits)]
     (folder / "run.log").write_text("".join(lines))
 
 
-def test_ideal_converter(tmp_path, no_sta):
+def test_ideal_converter(tmp_path):
     converter_run(tmp_path)
     found = converter.figures(tmp_path)
     assert found["max_error_lsb"] == 0.0
     assert found["ramp_low_code"] == 0 and found["ramp_high_code"] == 31
-    assert found["ripple_shift_lsb"] == 0
-    assert found["recovery_ns"] == pytest.approx(3.5, abs=0.05)
-    assert found["powerdown_current_ua"] == pytest.approx(1.9375)
+    assert found["ramp_samples"] == 106
+    assert found["cal_done_ns"] == pytest.approx(447, abs=0.1)
     assert [found[f"trim_p{m}"] for m in range(8)] == [8] * 8
     assert found["trim_spread"] == 0
 
 
-def test_converter_reports_the_trim_spread(tmp_path, no_sta):
+def test_converter_reports_the_trim_spread(tmp_path):
     converter_run(tmp_path, trim=10)
     assert converter.figures(tmp_path)["trim_spread"] == 2
     converter_run(tmp_path, trim=5)
     assert converter.figures(tmp_path)["trim_spread"] == 3
 
 
-def test_converter_sees_a_wrong_ramp_code(tmp_path, no_sta):
-    converter_run(tmp_path, disturb=lambda edge, code: min(code + 2, 31) if 1200e-9 < edge < 1210e-9 else code)
-    assert converter.figures(tmp_path)["max_error_lsb"] > 1.0
+def test_converter_sees_a_wrong_ramp_code(tmp_path):
+    converter_run(tmp_path, disturb=lambda edge, code: min(code + 2, 31) if 700e-9 < edge < 710e-9 else code)
+    # a code two above its input's lies 1 to 2 LSB from that input
+    assert 1.0 < converter.figures(tmp_path)["max_error_lsb"] <= 2.0
+    converter_run(tmp_path, disturb=lambda edge, code: max(code - 3, 0) if 700e-9 < edge < 710e-9 else code)
+    assert 2.0 < converter.figures(tmp_path)["max_error_lsb"] <= 3.0
 
 
-def test_converter_sees_ripple_at_quarter_scale(tmp_path, no_sta):
-    converter_run(tmp_path, disturb=lambda edge, code: code - 1 if 1620e-9 < edge < 1630e-9 else code)
-    found = converter.figures(tmp_path)
-    assert found["ripple_shift_quarter_lsb"] == 1 and found["ripple_shift_mid_lsb"] == 0
-    assert found["ripple_shift_lsb"] == 1
+def test_converter_refuses_a_late_calibration(tmp_path):
+    converter_run(tmp_path, done=480e-9)
+    with pytest.raises(BenchError):
+        converter.figures(tmp_path)
 
 
-def test_converter_counts_a_held_code(tmp_path, no_sta):
-    converter_run(tmp_path, late=6)
-    assert converter.figures(tmp_path)["recovery_ns"] == pytest.approx(3.5 + 6 * 5, abs=0.05)
-
-
-def test_converter_refuses_a_broken_run(tmp_path, no_sta):
+def test_converter_refuses_a_broken_run(tmp_path):
     converter_run(tmp_path)
-    (tmp_path / "run.log").write_text("pd_vdda_a = 1.0e-6\n")
+    (tmp_path / "run.log").write_text("trim_bit0 = 1.8\n")
+    with pytest.raises(BenchError):
+        converter.figures(tmp_path)
+    converter_run(tmp_path)
+    (tmp_path / "calibration_trace.txt").write_text("0 1 0\n")
     with pytest.raises(BenchError):
         converter.figures(tmp_path)
     (tmp_path / "converter.txt").unlink()
@@ -126,28 +115,37 @@ def test_converter_refuses_a_broken_run(tmp_path, no_sta):
 # Calibration
 # ------------------------------------------------------------------------------
 
-def calibration_run(folder, offsets_mv, codes):
-    """Comparators that switch at their threshold plus an offset, probed as the calibration bench does."""
-    t_probe, window, span = 918.5e-9, 70e-9, 65e-9
-    stop = t_probe + 8 * window + 10e-9
+def calibration_run(folder, offsets_mv, codes, cal_off=450e-9):
+    """Comparators that switch at their threshold plus an offset, probed by the calibration bench's staircase."""
+    t_probe, window = 471.5e-9, 70e-9
+    stop = t_probe + 8 * window + 5e-9
     time = np.arange(0, stop, STEP)
-    points_t, points_v = [0.0, 200e-9], [0.0, 0.0]
+    points_t, points_v = [0.0, 200e-9, t_probe - 10e-9], [0.0, 0.0, -14 * LSB - 8.25e-3]
     for m in range(8):
         start = t_probe + m * window
-        points_t += [start, start + span]
-        points_v += [(4 * m - 14) * LSB - 9.75e-3, (4 * m - 14) * LSB + 9.75e-3]
+        for j in range(12):
+            slot = 0 if j == 0 else j + 2
+            level = (4 * m - 14) * LSB - 8.25e-3 + 1.5e-3 * j
+            if slot:
+                points_t.append(start + slot * PERIOD - 0.1e-9)
+                points_v.append(points_v[-1])
+            points_t.append(start + slot * PERIOD)
+            points_v.append(level)
+        points_t.append(start + window - 0.1e-9)
+        points_v.append(points_v[-1])
     diff = np.interp(time, points_t, points_v)
     edges = edges_of(stop)
-    columns = [diff, clock_wave(time)]
+    cal = np.where((time > 186e-9) & (time < cal_off), VDD, 0.0)
+    columns = [diff, clock_wave(time), cal]
     for m in range(8):
         level = (4 * m - 14) * LSB + offsets_mv[m] * 1e-3
-        decided = np.interp(edges + 0.1e-9, time, diff) > level
+        decided = np.interp(edges - 0.05e-9, time, diff) > level
         wave = np.zeros_like(time)
         for edge, decision in zip(edges, decided):
-            wave[time >= edge + 0.5e-9] = VDD * decision
+            wave[time >= edge + 0.8e-9] = VDD * decision
         columns.append(wave)
     write(folder / "calibration.txt", time, columns)
-    (folder / "schedule.txt").write_text(f"t_probe = {t_probe}\nt_window = {window}\nt_span = {span}\nlsb = {LSB}\nvdd = {VDD}\n")
+    (folder / "schedule.txt").write_text(f"t_probe = {t_probe}\nt_window = {window}\nlsb = {LSB}\nvdd = {VDD}\n")
     bits = [(codes[n // 4] >> (n % 4)) & 1 for n in range(32)]
     (folder / "run.log").write_text("".join(f"trim_bit{n} = {VDD * bit:.3f}\n" for n, bit in enumerate(bits)))
 
@@ -158,10 +156,14 @@ def test_calibration_finds_each_residual(tmp_path):
     found = calibration.figures(tmp_path)
     for m, offset in enumerate(offsets):
         assert found[f"residual_p{m}_mv"] == pytest.approx(offset, abs=0.76)
-    assert found["residual_offset_mv"] == pytest.approx(5.25, abs=0.05)
+    assert found["residual_offset_mv"] == pytest.approx(4.5, abs=0.05)
     # P6 kept code 10, so its offset before trim was 2 steps lower than what remains
     assert found["offset_p6_mv"] == pytest.approx(found["residual_p6_mv"] - 15.625, abs=1e-6)
+    assert found["offset_cal_p6_mv"] == pytest.approx(-15.625)
+    assert found["offset_cal_p7_mv"] == pytest.approx(15.625)
     assert found["offset_before_trim_mv"] >= 15.0
+    # P3 reads 4.5 mV from the code it kept, 0.6 mV beyond the half step that calibration can tell
+    assert found["mode_difference_mv"] == pytest.approx(4.5 - 3.906, abs=0.05)
 
 
 def test_calibration_worst_in_either_order(tmp_path):
@@ -169,12 +171,35 @@ def test_calibration_worst_in_either_order(tmp_path):
     first = calibration.figures(tmp_path)["residual_offset_mv"]
     calibration_run(tmp_path, [-1.0, 5.0, 0, 0, 0, 0, 0, 0], [8] * 8)
     assert calibration.figures(tmp_path)["residual_offset_mv"] == pytest.approx(first)
-    assert first == pytest.approx(5.25, abs=0.05)
+    assert first == pytest.approx(4.5, abs=0.05)
+
+
+def test_calibration_sign_of_the_residual(tmp_path):
+    calibration_run(tmp_path, [0, 0, 0, 0, 3.0, -6.0, 0, 0], [8] * 8)
+    found = calibration.figures(tmp_path)
+    assert found["residual_p4_mv"] == pytest.approx(3.0, abs=0.76)
+    assert found["residual_p5_mv"] == pytest.approx(-6.0, abs=0.76)
 
 
 def test_calibration_reports_a_miss_beyond_the_window(tmp_path):
     calibration_run(tmp_path, [0, 0, 0, 12.0, 0, 0, 0, 0], [8] * 8)
-    assert calibration.figures(tmp_path)["residual_offset_mv"] >= 9.0
+    assert calibration.figures(tmp_path)["residual_offset_mv"] >= 8.0
+
+
+def test_calibration_refuses_a_probe_in_calibration_mode(tmp_path):
+    calibration_run(tmp_path, [0] * 8, [8] * 8, cal_off=500e-9)
+    with pytest.raises(BenchError):
+        calibration.figures(tmp_path)
+
+
+def test_calibration_refuses_missing_or_garbled_files(tmp_path):
+    calibration_run(tmp_path, [0] * 8, [8] * 8)
+    (tmp_path / "schedule.txt").write_text("t_probe = x\n")
+    with pytest.raises(BenchError):
+        calibration.figures(tmp_path)
+    (tmp_path / "calibration.txt").unlink()
+    with pytest.raises(BenchError):
+        calibration.figures(tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -223,31 +248,3 @@ def test_comparator_refuses_an_inverted_chain(tmp_path):
     comparator_run(tmp_path, -4.0, 0.0)
     with pytest.raises((BenchError, ValueError)):
         comparator.figures(tmp_path)
-
-
-def power_run(folder, amplitude_lsb, vdda_current):
-    """An ideal converter on a coherent tone, with the bench's source currents in its log."""
-    count, cycles, t_start = 32, 15, 118.5e-9
-    stop = t_start + (count + 4) * PERIOD
-    time = np.arange(0, stop, STEP)
-    edges = edges_of(stop)
-    phase = 2 * np.pi * cycles / count * (edges - edges[edges > t_start][0]) / PERIOD + 0.3
-    codes = ideal(amplitude_lsb * np.sin(phase))
-    therm = [np.zeros_like(time) for _ in range(31)]
-    write(folder / "power.txt", time, [clock_wave(time)] + code_bits(time, edges, codes, 2) + therm)
-    (folder / "schedule.txt").write_text(f"t_start = {t_start}\nsamples = {count}\ncycles = {cycles}\nlsb = {LSB}\nvdd = {VDD}\n")
-    (folder / "run.log").write_text(f"vdda_a = {vdda_current}\nvrefh_a = -30e-6\nvrefl_a = 30e-6\n"
-                                    "ibias_a = 20e-6\nibias_v = 0.7\n")
-
-
-def test_power_adds_the_sources_and_the_logic(tmp_path, no_sta):
-    power_run(tmp_path, 15.36, -5e-3)
-    found = power.figures(tmp_path)
-    assert found["vdda_mw"] == pytest.approx(9.0)
-    # the ladder takes 30 uA from 1.25 V and returns it at 0.75 V
-    assert found["vrefh_mw"] + found["vrefl_mw"] == pytest.approx(0.015)
-    assert found["ibias_mw"] == pytest.approx(0.014)
-    assert found["total_mw"] == pytest.approx(9.029 + 1.0)
-    assert found["sndr_db"] > 25
-    power_run(tmp_path, 15.36, -10e-3)
-    assert power.figures(tmp_path)["vdda_mw"] == pytest.approx(18.0)
