@@ -44,9 +44,14 @@ inverters on each side and a NAND SR latch, 30 devices. The clock driver tapers 
 1.4 Logic
 ---------
 
-flash_logic synthesises to 540 cells with 86 flip-flops (4599 um2) on sky130_fd_sc_hd. The select
-lines are decoded straight from the trim registers. OpenSTA gives their clock-to-output delay as
-0.9 to 1.1 ns at tt, 2.2 to 2.6 ns at ss_n40C_1v60 and 0.6 to 0.7 ns at ff_100C_1v95 before layout.
+flash_logic synthesises to 534 cells (4702 um2) on sky130_fd_sc_hd. The select lines are decoded
+straight from the trim registers. The sequencer searches P0, P2, P4 and P6 together and then P1, P3,
+P5 and P7, twice, and a trim bit takes three clocks, so the search takes 48 clocks. CAL_DONE rises 86
+clocks after reset release. The core's power-down (CORE_PD) comes from the logic, which holds it low
+from reset until the start request has passed its synchroniser and through a whole calibration. A
+four-stage wake chain, which outlasts the start synchroniser by one clock, keeps the OR that makes
+CORE_PD from seeing two inputs change at one edge. OpenSTA gave their clock-to-output delay on the
+first cut's netlist as 0.9 to 1.1 ns at tt, 2.2 to 2.6 ns at ss_n40C_1v60 and 0.6 to 0.7 ns at ff_100C_1v95 before layout.
 The co-simulation applies 1.1, 2.6 and 0.7 ns at the three locked corners.
 
 2. Departures from the plan
@@ -64,10 +69,46 @@ The Verilator wrapper of the logic has two input vectors and eleven output vecto
 The code that vlnggen builds around a module mishandles ports wider than 32 bits. The build checks
 Verilator's port order against cosim/port_order.txt and fails if it changes.
 
-3. Design failures
+3. Whole converter
 ==================
 
-Each failure met during the first cut is listed with its cause and its fix.
+The converter bench's waveforms at tt, ss_cold and ff_hot (``signoff sim signoff/flash.toml converter
+--corner tt,ss_cold,ff_hot``, schematic) were read after the run. Calibration mode is on from 167 to
+447 ns at tt, 56 clocks, and CAL_DONE rises at 447.3 ns, 448.9 ns at ss_cold and 446.9 ns at ff_hot.
+Each preamp's code walks 8, 12, 10, 9, 8 in steps of three clocks in both passes, the even group
+from 222 ns and the odd group from 282 ns at tt, so no decision is taken on an unsettled tap and the
+second pass repeats the first. Every preamp stores code 8 at all three corners. VTAIL settles at
+0.723 V at tt (0.744 V at ss_cold, 0.705 V at ff_hot) before calibration starts, steps up by about
+5 mV when the calibration switches close, and stays within 1.6 mV of its final value through the
+ramp. The ramp's 106 codes run from 0 to 31 with every code present and never step down. The
+largest error is 0.19 LSB at every corner, at the step from code 0 to code 1, which comes one sample
+late because the input network and the preamps delay the ramp by about 1 ns. CORE_PD stays low
+throughout, as PD is.
+
+The powerdown bench at tt (``signoff sim signoff/flash.toml powerdown --corner tt``, schematic)
+saves VTAIL, P3's tail and its outputs. PD rises at 147.5 ns and VTAIL falls from 0.723 V to 3 mV
+within 2.5 ns. The outputs rise to VDDA within 10 ns. P3's tail node, left floating with the tail
+device off, climbs from 0.58 V to 0.81 V over the 600 ns of power-down as it charges through the
+input devices in weak inversion, and this is the slow part of the supply current's decay. After the
+release at 747.5 ns the comparator clock restarts before the gain loop has brought VTAIL up, and the
+comparators' kickback lifts both outputs of the unbiased preamp to 1.97 V, 0.17 V above VDDA, for
+about 10 ns. VTAIL reaches 0.71 V 22 ns after the release and stays within 5 mV of its final value
+from 41 ns. The first code within 1 LSB of the new input comes out 33.6 ns after the release, and no
+later code leaves that band.
+
+The calibration bench's two samples at tt (``signoff sim signoff/flash.toml calibration --corner tt
+--samples 2``, schematic) also stored code 8 on every preamp. Their probed residuals lie between
+-4.5 and +4.5 mV, with a worst of 4.5 mV in both samples (P1 in the first, P0 in the second). The
+probe reads each threshold to within 0.75 mV, so a residual of 4.5 mV may be as small as 3.75 mV and
+lie within the half trim step of 3.9 mV that the search can resolve. The bench prints the excess
+over that half step as mode_difference_mv, 0.59 mV in both samples. It would show an offset that
+calibration mode sees differently from normal operation, and this reading does not tell such an
+offset from the probe's resolution.
+
+4. Design failures
+==================
+
+Each failure met so far is listed with its cause and its fix.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +174,8 @@ Each failure met during the first cut is listed with its cause and its fix.
    * - Converter bench took over 100 minutes of CPU a simulated microsecond
      - about 1,900 BSIM4 devices with their internal nodes, 31 latches regenerating every cycle,
        a step limit of 0.1 ns
-     - a 1 ns step limit saves about a fifth; still open, see the simulation budget
+     - a 1 ns step limit saves about a fifth; KLU, parallel group search and four benches of at
+       most about 1 us bring each run to about 20 minutes, see the simulation budget
    * - Gain loop start-up read 258 ns at tt in the sign-off run, 78 ns in the designer's own run
      - the solver option bypass=1, tried to speed up the converter, skips device evaluations that
        the loop's slow settling needs
@@ -148,7 +190,27 @@ Each failure met during the first cut is listed with its cause and its fix.
    * - Trim step error at the decision 2.0 mV at ss_cold and 0.54 mV at tt (limit 0.5 mV)
      - the real preamp gate (three times the planned area) and the logic's 2.6 ns output delay
        leave 2.4 ns to settle; wider gates make it worse through their own charge
-     - open: three clocks a bit (write at k, decide at k+2, read at k+3) with the corner stage
+     - three clocks a bit (write at k, decide at k+2, read at k+3): 0.032 mV at tt, 0.155 mV at
+       ss_cold, 0.0099 mV at ff_hot
    * - Input delay change 226 ps at ss_cold with ten switches on one 50 ohm source
      - each switch loads the input with 0.47 to 1.03 pF depending on level
      - open: needs an architectural change (tail steering or bootstrapped switches)
+   * - Differential input delay change 43 ps at tt, 91 ps at ss_cold and 13.5 ps at ff_hot
+       (limit 10 ps), both inputs on 50 ohm with the converter's load
+     - the switches' capacitance at ss_cold is 0.51 pF at 0.75 V, 0.96 pF at 1.0 V and 1.04 pF at
+       1.25 V, so the two sides' sum peaks at zero input and this even part does not cancel
+     - open: a smaller or bootstrapped series switch or another input stage
+   * - Converter bench void after 18 minutes of simulation, no such vector
+     - linearize leaves its own plot current, so a second linearize found none of the run's vectors
+     - the control block goes back to the run's plot before the second record
+   * - CORE_PD could glitch high at reset release with PD high
+     - a two-bit wake counter changed both bits at once and reached its end on the edge that set
+       the calibration request, both inputs of the OR that makes CORE_PD
+     - a four-stage wake chain that ends one clock after the request is set
+   * - Trim step figure at ff_hot refused by the sign-off tool
+     - 0.0099 mV looks like a figure that lacks its unit's prefix
+     - the bench lists the figure as printed as it is
+   * - One-sided input switch figures moved by 0.2 ohm when the differential network joined the
+       bench
+     - the added preamps drew their current through the shared 1 ohm supply resistor
+     - the differential network has its own supply

@@ -7,9 +7,9 @@ Flash5 design review
 
 The plan was reviewed before any circuit was designed, and again later by reading the plan and the
 specification. The first review's findings are numbered 1 to 12 and the second review's cases S1 to
-S4. The table below gives, for each, the failing case, its severity, the fix or the reason for none,
-and the run that covers it. A run named "stage 2" or "stage 3" is not built yet, and its row stands
-in signoff/pending.
+S4. The review of the first cut added findings 13 to 17. The table below gives, for each, the failing
+case, its severity, the fix or the reason for none, and the run that covers it. A run named "stage 2"
+or "stage 3" is not built yet, and its row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -49,36 +49,37 @@ in signoff/pending.
    * - 5
      - A trim step must settle to 0.5 mV before the decision, with mid-rail gates at ss_cold.
      - serious
-     - one lvt transmission gate a tap, one-hot selects
-     - tap_select bench at every corner (trim_settling); unmet, see S2
+     - one lvt transmission gate a tap, one-hot selects, three clocks a trim bit
+     - tap_select bench at every corner (trim_settling)
    * - 6
      - A sequencer reading a registered decision acts on the previous trial and stores 12 for 8.
      - moderate
-     - the sequencer reads the SR latch straight at edge k+2
-     - converter bench at tt stores code 8 (nominal_codes); logic bench at stage 3
+     - the sequencer reads the SR latch straight at edge k+3 for a code written at edge k
+     - converter bench at tt stores code 8 (nominal_codes); logic bench, whose comparators have one
+       clock of latency and whose planted fault reads one edge early
    * - 7
      - CI runs past an hour at the plan's own simulation rate.
      - serious
      - three calibration samples, fewer probe points, minutes on long benches, the planted
-       circuit fault on the short gain_loop bench
-     - doc/simulation_budget.rst, from the sign-off run
+       circuit fault on the short gain_loop bench; see also 13
+     - the simulation budget, from the sign-off run
    * - 8
      - Diverting IBIAS to ground sinks the bench's 20 uA, and d_cosim draws no leakage.
      - serious
      - IBIAS opens in power-down; the figure sums VDDA, VREFH, VREFL and IBIAS and adds the logic's
        leakage from OpenSTA
-     - converter bench, powerdown_current_ua with its parts, at ff_hot
+     - powerdown bench, current_ua with its parts, at ff_hot
    * - 9
      - Power-down during calibration leaves codes at 0 or 15 and still raises cal_done.
      - serious
-     - power-down or reset aborts the calibration, which then runs again
-     - tests/test_logic.py in Icarus; logic bench at stage 3
+     - reset aborts the calibration, which then runs again; power-down waits for its end (see 14)
+     - logic bench (logic_bench, logic_reset)
    * - 10
      - Held codes make recovery look instant even with the loop railed.
      - moderate
      - the input steps by 8 LSB during power-down; recovery counts until every later code is
        within 1 LSB
-     - converter bench (recovery_ns); unit test fed a held code in tests/test_benches.py
+     - powerdown bench (recovery_ns); unit test fed a held code
    * - 11
      - A DNL budget of 0.12 LSB fails 270 DNL values more often than not.
      - moderate
@@ -95,21 +96,21 @@ in signoff/pending.
      - Power-down stops the logic's clock, so a clocked abort never happens and calibration resumes
        with wrong codes.
      - serious
-     - the clock driver stops CLKL in power-down, and pd returns an unfinished sequencer to its
-       bias wait without a clock edge
-     - tests/test_logic.py with the clock stopped during pd; logic bench at stage 3
+     - the clock driver stops CLKL in power-down, and the logic holds the core's power-down low
+       until a started calibration ends, so no calibration is left unfinished
+     - logic bench, with its clock gated by the core's power-down
    * - S2
      - The logic's own delay leaves less than 4.4 ns for the trim step, and no simulation held it.
      - serious
-     - the co-simulated logic now puts its outputs out after OpenSTA's clock-to-output delay at
-       each corner; the settling itself is still open
-     - tap_select bench (trim_settling), unmet; three clocks a bit planned with the corner stage
+     - the co-simulated logic puts its outputs out after OpenSTA's clock-to-output delay at each
+       corner, and a trim bit takes three clocks
+     - tap_select bench (trim_settling) at every corner
    * - S3
      - A short power-down in the bench leaves VTAIL warm, so recovery is measured from a warm start.
      - moderate
      - VTAIL, NBIAS, the error amplifier and the opened ladder are pulled to their rails in
        power-down
-     - converter bench (recovery_ns); gain_loop bench from either rail
+     - powerdown bench (recovery_ns); gain_loop bench from either rail
    * - S4
      - Nothing checks the hold time from the comparators to the logic.
      - serious
@@ -117,21 +118,54 @@ in signoff/pending.
        CLKL, comparator 378 ps with 100 mV); these become the flow's input delays
      - flow bench (hold_slack) at stage 3
 
+   * - 13
+     - The converter bench of 1.82 us took 151 minutes of CPU and never finished in CI.
+     - serious
+     - KLU; even and odd preamps searched in parallel (48 search clocks); the whole converter split
+       into the converter, ripple, powerdown and calibration benches of at most about 1 us each
+     - every whole-converter bench at every corner of its rows in CI; the simulation budget
+   * - 14
+     - A chip released with PD high spends its first release calibrating, past the 150 ns recovery.
+     - serious
+     - a started calibration runs to its end at full power, and the core's power-down comes from
+       the logic; reset still aborts and restarts
+     - logic bench (PD high at reset release, PD in each group of each pass); powerdown_cal bench
+       at tt
+   * - 15
+     - Power-down current averaged 25 ns into power-down reads the supply's settling, not leakage.
+     - moderate
+     - power-down held until the currents settle, the average printed over two successive windows,
+       and the ff_hot figure broken down by block
+     - powerdown bench (current_ua, current_change_pct, current_block_*_ua) at ff_hot
+   * - 16
+     - The shared input delay was judged on one side of a differential input.
+     - moderate
+     - a differential figure with both sides on 50 ohm and the converter's input load; the
+       transistor SNDR at a low input frequency beside the near-Nyquist one
+     - input_switch bench (input_skew_differential) at every corner; power bench (sndr_low_db)
+   * - 17
+     - The calibration probe rose through the threshold and read about 0.5 mV high by its delay.
+     - moderate
+     - a staircase whose every level is held for a whole clock; each preamp's offset as the search
+       saw it printed beside the normal-mode offset
+     - calibration bench, three samples at tt (residual_offset, offset_cal_p*_mv)
+
+
 2. Open cases
 =============
 
-Two cases are unmet after the first cut and stand in signoff/pending, with the figures of the
-tap_select and input_switch benches run through the sign-off tool. The trim step at P3 leaves
-2.25 mV at ss_cold and 0.52 mV at tt at the comparator's decision (limit 0.5 mV), because
-the preamp's reference gate is three times the planned size and the logic's delay takes 1.1 to
-2.6 ns of the 5 ns. Wider transmission gates made it worse. Three clocks a bit remove the logic's
-delay from the window and add 64 cycles to calibration.
+Three cases stand unmet on the schematic and are listed in signoff/pending with the figures of runs
+through the sign-off tool. At ss_cold, ten input switches on one 50 ohm source change the input
+delay by 210 ps over 0.75 to 1.25 V (101 ps at tt), and with both inputs driven as in the converter
+the differential delay still changes by 91 ps (43 ps at tt, 13.5 ps at ff_hot) against 10 ps. Each
+switch's input capacitance rises from 0.51 pF at 0.75 V to 1.04 pF at 1.25 V at ss_cold, so the sum
+over the two sides peaks at zero input, and this even part does not cancel. Sizing does not fix it.
+The transistor SNDR of the power bench is 29.0 dB at 93.75 MHz against 32.4 dB at 6.25 MHz at tt.
 
-At ss_cold, ten input switches on one 50 ohm source change the input delay by 210 ps over 0.75 to
-1.25 V (101 ps at tt), against the plan's 10 ps, because each switch's input capacitance changes
-with the level. Sizing does not fix it. The transistor SNDR of the power bench shows the effect at tt.
+The power-down current at ff_hot is 17.3 uA against 5 uA. Of the core's 14.6 uA, about 10 uA leaks
+through off minimum-length pfet_01v8 devices in the comparators' SR latches and buffers, which sit
+in precharge with both outputs high, and about 3 uA through the clock driver's output stage. The
+logic adds 2.8 uA of leakage at ff_100C_1v95. These paths are for the corner stage.
 
-The converter and calibration benches, which carry findings 2, 3, 6, 8 and 10 and cases S1 and S3
-at the converter level, run longer than CI allows (doc/simulation_budget.rst). Their rows stand in
-signoff/pending for that reason, so those findings are covered at block level only until the
-benches fit.
+The trim step now settles to 0.155 mV at ss_cold, 0.032 mV at tt and 0.0099 mV at ff_hot at the
+deciding edge, with three clocks a bit.

@@ -5,93 +5,111 @@ Flash5 simulation budget
 1. Measured run times
 =====================
 
-The plan budgets 15 minutes of CPU for each simulated microsecond of the whole converter, 25 minutes
-for a converter or calibration run, and 45 minutes for all of CI on 8 cores, with 30 minutes as the
-aim. The first cut is far from that. Every figure below is the time of one single-threaded ngspice
-run at tt on this machine (8 cores) through `signoff sim`, while six or seven other runs shared the
-machine, as they do in CI. Times on an idle machine are shorter.
+The architecture budgets 30 minutes of CPU for each simulated microsecond of the whole converter with
+KLU, 2 minutes of set-up, 32 minutes for the longest whole-converter bench and 60 minutes for all of
+CI on 8 cores, with 30 minutes as the aim. Every figure below is the time of one single-threaded
+ngspice run through `signoff sim` at tt on this machine (8 cores), while four to seven other runs
+shared it, as they do in CI. Each whole-converter time includes its set-up.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 14 20 20
+   :widths: 16 34 12 16 22
 
    * - bench
      - circuit
      - simulated
      - CPU a run at tt
-     - plan
+     - runs in CI
+   * - logic
+     - flash_logic in Icarus, 16 cases
+     - zero-delay
+     - 1 s
+     - 1, and 1 for the planted fault
+   * - tap_select
+     - ladder, one tap_select, one preamp
+     - 41 ns
+     - 6 s
+     - 3
    * - gain_loop
      - ladder, bias, gain loop, 10 preamp tails; AC and two start-ups
      - 2 x 300 ns
-     - 20 s
-     - (not budgeted)
-   * - tap_select
-     - ladder, one tap_select, one preamp
-     - 34 ns
-     - 11 s
-     - (not budgeted)
+     - 8 s
+     - 3, and 3 for the planted fault
    * - input_switch
-     - 30 input switches, AC
+     - 30 input switches alone, then 10 with their preamps and taps; AC at 17 levels
      - AC
-     - 3 s
-     - (not budgeted)
+     - 150 s
+     - 3
    * - comparator
      - ladder, bias, gain loop, clock driver, one slice and its upper preamp
      - 610 ns
-     - 75 s, 20 samples 25 min
-     - (not budgeted)
+     - 27 s
+     - 21 (20 samples)
    * - power
-     - whole converter with the co-simulated logic, 93.75 MHz tone
-     - 0.30 us
-     - 25 min
-     - 15 min/us
+     - whole converter, 93.75 MHz and 6.25 MHz tones, codes at 8
+     - 0.48 us
+     - 9.7 min
+     - 1
+   * - ripple
+     - whole converter, codes at 8, ripple at mid and quarter scale
+     - 0.33 us
+     - 5.9 min
+     - 3
+   * - powerdown
+     - whole converter, codes at 8, 600 ns of power-down, input step, release
+     - 0.95 us
+     - 8.5 min
+     - 3
+   * - powerdown_cal
+     - whole converter, calibration with PD raised during its first pass, release
+     - 0.80 us
+     - 13.3 min
+     - 1
    * - converter
-     - whole converter with the co-simulated logic
-     - 1.82 us
-     - over 80 min, unfinished
-     - 25 min
+     - whole converter, calibration by the co-simulated sequencer, 106-clock ramp
+     - 1.01 us
+     - 18.5 to 20 min
+     - 3
    * - calibration
-     - whole converter with the co-simulated logic, mismatch
-     - 1.50 us
-     - over 80 min, unfinished
-     - 25 min a sample
+     - whole converter with mismatch, calibration, 8 probe windows of 12 levels
+     - 1.04 us
+     - 21 min
+     - 3 (3 samples)
+
+The converter and calibration benches run at about 18 to 20 minutes of CPU a simulated microsecond,
+and the benches that hold the codes at 8 and spend long stretches in power-down or at a fixed input
+run at 9 to 17. All stay well inside the architecture's 30 minutes a microsecond. The converter at
+ss_cold and ff_hot took about as long as at tt (60 minutes of CPU for the three corners run side by
+side).
 
 2. Where the time goes
 ======================
 
 The whole converter holds about 1,900 BSIM4 devices (837 in the comparators, 768 in the tap
-multiplexers) and 270 res_high_po resistors. Every kit device brings body and source-drain resistor
-nodes. ngspice's accounting (`.option acct`) on the analog core with static trim codes and a
-step limit of 1 ns gave 27 time points a nanosecond at 82 ms each, about 37 minutes of CPU a
-microsecond, and 2.5 minutes of netlist and parameter expansion before the first step. With the
-co-simulated logic and a near-Nyquist input the same core took 62 time points a nanosecond at 155 ms
-each (3752 points for the first 60 ns), about 160 minutes a microsecond with nine runs on eight
-cores. The 32-sample power bench (0.30 us) took 25 minutes of CPU, about 75 minutes a microsecond
-after the 2.5 minutes of set-up. The 31 StrongARM latches regenerate every cycle whatever the input, and a busy input adds
-the comparators' decisions and the logic's output events.
+multiplexers) and 270 res_high_po resistors, and every kit device brings body and source-drain
+resistor nodes. The first cut's converter bench simulated 1.82 us and took 151 minutes of CPU with
+ngspice's default solver, so it never finished inside CI. Three changes bring each run to about 20
+minutes.
 
-Two solver settings were tried. bypass=1 cut the static core's time by about a quarter, but it
-moved the gain loop's start-up from 78 ns to 258 ns at tt and the trim step error from 0.52 mV to
-0.83 mV, so it is not used. A looser reltol of 3e-3 saved about 10 %, and the gear method and KLU
-were slower. The step limit of 1 ns (tstep of 0.1 ns) saves about a fifth and is kept in the long
-benches.
+KLU (`.option klu`) is set in every transient deck, none of which has a .noise analysis. It cut the
+first cut's converter bench from 151 to 56 minutes with the same figures. On the short benches, run
+once with and once without it at tt outside the sign-off tool, it cut tap_select from 5.65 to 5.44 s
+with every printed figure the same, gain_loop from 9.34 to 8.26 s with the same AC figures and a
+start-up of 78.2514 ns against 78.2517 ns, and one comparator run from 38.3 to 27.1 s with an offset
+of -0.9186 mV against -0.9156 mV. KLU does not disturb the .ac analyses of gain_loop and input_switch.
+
+The sequencer searches the even and the odd preamps in two groups, so the search takes 48 clocks
+with three clocks a bit, against 128 clocks with two, and calibration ends 86 clocks after reset
+release. The whole converter is split into benches of at most about 1 us that CI runs side by side.
+
+bypass=1 was tried in the first cut and dropped, because it moved the gain loop's start-up from
+78 ns to 258 ns at tt. The step limit of 1 ns (tstep of 0.1 ns) is kept in the long benches.
 
 3. What CI runs
 ===============
 
-Until the last runs of this stage every long bench simulated its transient twice, because ngspice's
-batch mode runs a deck's .tran line again after a control block that has run it. The benches now
-end their control blocks with quit, and the times above are those of the first pass. The converter
-and calibration runs of this stage were stopped by a 90-minute time-out before their first
-transient had written its output, so each needs more than about 80 minutes of CPU for a single
-pass.
-
-CI gives the converter and calibration benches 60 minutes each. A single pass of either needs more
-than 80 minutes of CPU, so both run out of time there, their rows stand in signoff/pending with the
-reason, and `make converter` runs the converter outside CI. The power bench records 32 samples of a
-93.75 MHz tone to stay well within its 60 minutes. A whole CI run is therefore expected to take
-about 65 minutes, against the 30-minute aim. No whole CI run was made with these settings.
-
-The way back to the budget lies in the circuit and the benches: fewer devices in the comparators
-and multiplexers, a shorter calibration in the converter bench, and a bench that splits its work
-into runs that CI can place side by side.
+CI runs every configuration in signoff/ whole, so every row at every corner of its rows, the
+planted faults and the unit tests. The whole-converter runs add up to about 220 minutes of CPU
+(converter 3, calibration 3, ripple 3, powerdown 3, powerdown_cal 1, power 1), the comparator's 21
+runs to about 10 minutes and the rest to a few minutes. On 8 cores this is about 30 minutes of
+runs, and the longest single run, about 21 minutes, sets the tail. CI_WALL_TIME
