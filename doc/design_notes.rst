@@ -96,14 +96,15 @@ about 10 ns. VTAIL reaches 0.71 V 22 ns after the release and stays within 5 mV 
 from 41 ns. The first code within 1 LSB of the new input comes out 33.6 ns after the release, and no
 later code leaves that band.
 
-The calibration bench's two samples at tt (``signoff sim signoff/flash.toml calibration --corner tt
---samples 2``, schematic) also stored code 8 on every preamp. Their probed residuals lie between
+The calibration bench's first two samples at tt (``signoff sim signoff/flash.toml calibration
+--corner tt --samples 2``, schematic, and again in the CI run) stored code 8 on every preamp. Their probed residuals lie between
 -4.5 and +4.5 mV, with a worst of 4.5 mV in both samples (P1 in the first, P0 in the second). The
 probe reads each threshold to within 0.75 mV, so a residual of 4.5 mV may be as small as 3.75 mV and
 lie within the half trim step of 3.9 mV that the search can resolve. The bench prints the excess
 over that half step as mode_difference_mv, 0.59 mV in both samples. It would show an offset that
 calibration mode sees differently from normal operation, and this reading does not tell such an
-offset from the probe's resolution.
+offset from the probe's resolution. The third sample, run in CI only, stored code 7 on P2 and code 9 on P7,
+and every residual then lies within 1.5 mV, with 6.3 mV of offset before trim.
 
 4. Design failures
 ==================

@@ -162,7 +162,7 @@ switch's input capacitance rises from 0.51 pF at 0.75 V to 1.04 pF at 1.25 V at 
 over the two sides peaks at zero input, and this even part does not cancel. Sizing does not fix it.
 The transistor SNDR of the power bench is 29.0 dB at 93.75 MHz against 32.4 dB at 6.25 MHz at tt.
 
-The power-down current at ff_hot is 17.3 uA against 5 uA. Of the core's 14.6 uA, about 10 uA leaks
+The power-down current at ff_hot is 17.4 uA against 5 uA. Of the core's 14.6 uA, about 10 uA leaks
 through off minimum-length pfet_01v8 devices in the comparators' SR latches and buffers, which sit
 in precharge with both outputs high, and about 3 uA through the clock driver's output stage. The
 logic adds 2.8 uA of leakage at ff_100C_1v95. These paths are for the corner stage.

@@ -112,4 +112,9 @@ CI runs every configuration in signoff/ whole, so every row at every corner of i
 planted faults and the unit tests. The whole-converter runs add up to about 220 minutes of CPU
 (converter 3, calibration 3, ripple 3, powerdown 3, powerdown_cal 1, power 1), the comparator's 21
 runs to about 10 minutes and the rest to a few minutes. On 8 cores this is about 30 minutes of
-runs, and the longest single run, about 21 minutes, sets the tail. CI_WALL_TIME
+runs, and the longest single run, about 21 minutes, sets the tail.
+
+The whole `.ci/run` on a clean clone of this stage took 2,080 s (35 minutes) of wall time on 8
+cores: set-up, build and 94 unit tests in about a minute, and 2,036 s in the sign-off tool's spec
+check, with 9 s for the two planted faults. That is inside the architecture's 60 minutes and above
+its aim of 30.

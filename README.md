@@ -29,18 +29,19 @@ them at every corner of its rows.
 
 The table below gives each figure with the bench that made it and its corner. Every figure comes
 from the schematic with estimated wire loads, since no layout exists yet, and from one run of that
-bench through `signoff sim` in this stage. Rows still unmet are listed in signoff/pending.
+bench through `signoff sim` or from the whole CI run (`.ci/run` on a clean clone) in this stage,
+which gave the same figures where both ran. Rows still unmet are listed in signoff/pending.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | largest code error on the ramp | 1 LSB max | 0.19 LSB | 0.19 LSB | 0.19 LSB | converter |
 | stored codes without mismatch | 8 (own row) | all 8 | all 8 | all 8 | converter |
 | calibration done after reset release | 100 clocks (plan) | 447 ns, 86 clocks | 449 ns | 447 ns | converter |
-| residual preamp offset, 2 samples | 6 mV max | 4.5 mV, 4.5 mV | | | calibration |
-| preamp offset before trim, 2 samples | reported | 4.5 mV, 4.5 mV | | | calibration |
+| residual preamp offset, 3 samples | 6 mV max | 4.5, 4.5, 1.5 mV | | | calibration |
+| preamp offset before trim, 3 samples | reported | 4.5, 4.5, 6.3 mV | | | calibration |
 | ripple code shift, mid and quarter scale | 1 LSB max | 0 LSB | 0 LSB | 0 LSB | ripple |
 | first code within 1 LSB after power-down release | 150 ns max | 33.6 ns | 38.6 ns | 28.6 ns | powerdown |
-| power-down current, logic leakage included | 5 uA max at ff_hot | 0.17 uA | 0.11 uA | 17.3 uA, unmet | powerdown |
+| power-down current, logic leakage included | 5 uA max at ff_hot | 0.17 uA | 0.11 uA | 17.4 uA, unmet | powerdown |
 | power-down current change over two 40 ns windows | 10 % max (own row) | 5.2 % | 9.2 % | 0.07 % | powerdown |
 | recovery after PD raised in the calibration | 150 ns max (own row) | 33.6 ns | | | powerdown_cal |
 | core powered until CAL_DONE, PD raised in the calibration | yes (own row) | yes | | | powerdown_cal |
@@ -64,7 +65,7 @@ Rows marked "own row" are the project's own checks of the design review's cases.
 power-down current is 14.6 uA of analog core and 2.8 uA of logic leakage from OpenSTA, and 10.6 uA of
 the core's part leaks through the off minimum-length pfets of the comparators' latches and buffers
 and of the input switch and tap select inverters, 3.1 uA through the clock driver. The calibration
-figures come from two of the three fixed-seed samples that CI runs. The power bench converts a
+figures are those of the three fixed-seed samples of the CI run. The power bench converts a
 93.75 MHz and then a 6.25 MHz tone of 32 samples each with every preamp on the reset code 8, and its
 11.2 mW is 10.0 mW of analog core from ngspice and 1.15 mW of logic from OpenSTA at the run's
 thermometer toggle rate of 0.54. Both tones sample the same 32 phases of a sine, and a 32-sample
@@ -130,7 +131,7 @@ calibration runs again after release. PD after calibration keeps the codes.
 | spice/ | hand-written levels above them, and the logic's co-simulation wrapper |
 | rtl/, cosim/ | SystemVerilog logic and its Verilator wrapper |
 | flow/ | Yosys synthesis and OpenSTA leakage and power scripts |
-| benches/ | ngspice benches of the sign-off configuration; benches/blocks/ holds design benches |
+| benches/ | ngspice benches of the sign-off configuration; benches/logic/ holds the logic's Icarus bench and benches/blocks/ the design benches |
 | flash5/ | Python measurement scripts of the benches |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | tests/ | unit tests, their cases, and planted faults |
