@@ -150,43 +150,6 @@ vdiff    diff    0       pwl(0 0 200n 0 {t_probe-10n} {-14*lsb+v_low}
 + {t_probe+8*t_window-100p} {14*lsb+v_low+11*v_step})
 
 * ------------------------------------------------------------------------------
-* Stored trim codes
-* ------------------------------------------------------------------------------
-
-.meas tran trim_bit0  find v(trim0)  at={t_trims}
-.meas tran trim_bit1  find v(trim1)  at={t_trims}
-.meas tran trim_bit2  find v(trim2)  at={t_trims}
-.meas tran trim_bit3  find v(trim3)  at={t_trims}
-.meas tran trim_bit4  find v(trim4)  at={t_trims}
-.meas tran trim_bit5  find v(trim5)  at={t_trims}
-.meas tran trim_bit6  find v(trim6)  at={t_trims}
-.meas tran trim_bit7  find v(trim7)  at={t_trims}
-.meas tran trim_bit8  find v(trim8)  at={t_trims}
-.meas tran trim_bit9  find v(trim9)  at={t_trims}
-.meas tran trim_bit10 find v(trim10) at={t_trims}
-.meas tran trim_bit11 find v(trim11) at={t_trims}
-.meas tran trim_bit12 find v(trim12) at={t_trims}
-.meas tran trim_bit13 find v(trim13) at={t_trims}
-.meas tran trim_bit14 find v(trim14) at={t_trims}
-.meas tran trim_bit15 find v(trim15) at={t_trims}
-.meas tran trim_bit16 find v(trim16) at={t_trims}
-.meas tran trim_bit17 find v(trim17) at={t_trims}
-.meas tran trim_bit18 find v(trim18) at={t_trims}
-.meas tran trim_bit19 find v(trim19) at={t_trims}
-.meas tran trim_bit20 find v(trim20) at={t_trims}
-.meas tran trim_bit21 find v(trim21) at={t_trims}
-.meas tran trim_bit22 find v(trim22) at={t_trims}
-.meas tran trim_bit23 find v(trim23) at={t_trims}
-.meas tran trim_bit24 find v(trim24) at={t_trims}
-.meas tran trim_bit25 find v(trim25) at={t_trims}
-.meas tran trim_bit26 find v(trim26) at={t_trims}
-.meas tran trim_bit27 find v(trim27) at={t_trims}
-.meas tran trim_bit28 find v(trim28) at={t_trims}
-.meas tran trim_bit29 find v(trim29) at={t_trims}
-.meas tran trim_bit30 find v(trim30) at={t_trims}
-.meas tran trim_bit31 find v(trim31) at={t_trims}
-
-* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 

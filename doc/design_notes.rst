@@ -211,6 +211,24 @@ Each failure met so far is listed with its cause and its fix.
    * - Trim step figure at ff_hot refused by the sign-off tool
      - 0.0099 mV looks like a figure that lacks its unit's prefix
      - the bench lists the figure as printed as it is
+   * - Power-down current 17.4 uA at ff_hot (limit 5 uA)
+     - off minimum-length pfet_01v8 devices leak about 50 nA/um at ff and 85 C: the comparators'
+       SR latch pull-ups and first buffers (about 0.31 uA each, held in precharge), the clock
+       driver's W 64 output pfet with CLKC low (2.9 uA), the input switch and tap select inverters;
+       the logic adds 2.8 uA
+     - open: hvt or longer pfets there, CLKC held high or an hvt header in power-down, and less
+       logic leakage
+   * - Power-down windows disagreed by 11.5 % at tt
+     - the currents were averaged point by point from the written waveforms, which missed the
+       50 uA spikes that the running bench clock puts into the gated driver at every edge
+     - each current is integrated in the simulator by a charge meter in the bench
+   * - Power-down current still falling after 300 ns at tt and ss_cold
+     - the floating preamp and comparator tail nodes charge through their input devices in weak
+       inversion, so the current decays roughly as 1/t after its first 40 ns
+     - power-down held for 600 ns in the bench; ss_cold's windows then agree to 9.2 %
+   * - Converter and calibration decks measured every stored trim bit twice
+     - the decks repeated the fixture's own trim measures
+     - the decks' copies removed
    * - One-sided input switch figures moved by 0.2 ohm when the differential network joined the
        bench
      - the added preamps drew their current through the shared 1 ohm supply resistor

@@ -10,11 +10,10 @@ from . import measure, report
 from .waveforms import BenchError, at, read_table, read_values, rising_edges
 
 PREAMPS = 8
-PERIOD = 5e-9
 COLUMNS = ["diff", "clk", "cal"] + [f"therm{4 * m + 2}" for m in range(PREAMPS)]
 SCHEDULE = ["t_probe", "t_window", "lsb", "vdd"]
 # Two clocks settle the jump into a window before its first level is decided
-SETTLING = 2.4 * PERIOD
+SETTLING = 2.4 * measure.CLOCK_PERIOD
 # The input is read just before the deciding edge and the SR latch just before the next one
 INPUT_LEAD = 0.3e-9
 DECISION_DELAY = 4.5e-9

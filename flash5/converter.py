@@ -18,9 +18,7 @@ def sampled(folder):
     """Clock edges, the input in LSB at each, its code, and the bench's schedule."""
     table = read_table(folder / "converter.txt", COLUMNS)
     schedule = read_values(folder / "schedule.txt", SCHEDULE)
-    bits = [table[name] for name in COLUMNS[3:]]
-    edges, inputs, codes, _ = measure.clocked_codes(table["time"], table["clk"], table["diff"], bits,
-                                                    schedule["lsb"], schedule["vdd"])
+    edges, inputs, codes, _ = measure.clocked_codes(table, schedule)
     return table["time"], table, schedule, edges, inputs, codes
 
 

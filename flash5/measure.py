@@ -14,6 +14,7 @@ OUTPUT_LATENCY = 2
 # Codes are read late in the cycle, after the logic's slowest output delay
 OUTPUT_READ_DELAY = 4e-9
 INPUT_READ_DELAY = 0.1e-9
+CODE_BITS = ["code4", "code3", "code2", "code1", "code0"]
 
 
 def bin_error(inputs_lsb, codes):
@@ -109,19 +110,20 @@ def sndr_db(codes, cycles):
     return float(10 * np.log10(signal / rest))
 
 
-def clocked_codes(time, clock, diff, bits, lsb, vdd):
+def clocked_codes(table, schedule):
     """Sampling edges, the input in LSB at each, the code it gave and the edge that put the code out.
 
-    Sample k's code is read at edge k + 2, after the logic's output delay. bits are the code waveforms,
-    most significant first. Samples whose code is not out before the end of the run are dropped."""
-    time, half = np.asarray(time, dtype=float), vdd / 2
-    edges = rising_edges(time, np.asarray(clock, dtype=float), half)
+    table holds the run's time, clk, diff and code4 to code0 waveforms, and schedule its lsb and vdd.
+    Sample k's code is read at edge k + 2, after the logic's output delay. Samples whose code is not
+    out before the end of the run are dropped."""
+    time, half = np.asarray(table["time"], dtype=float), schedule["vdd"] / 2
+    edges = rising_edges(time, np.asarray(table["clk"], dtype=float), half)
     edges = edges[edges + OUTPUT_READ_DELAY < time[-1]]
     if edges.size <= OUTPUT_LATENCY:
         raise BenchError(f"the run holds {edges.size} clock edges, too few for a code")
     samples, outputs = edges[:-OUTPUT_LATENCY], edges[OUTPUT_LATENCY:]
-    inputs = at(time, diff, samples + INPUT_READ_DELAY) / lsb
-    codes = codes_at(time, bits, outputs + OUTPUT_READ_DELAY, half)
+    inputs = at(time, table["diff"], samples + INPUT_READ_DELAY) / schedule["lsb"]
+    codes = codes_at(time, [table[name] for name in CODE_BITS], outputs + OUTPUT_READ_DELAY, half)
     return samples, inputs, codes, outputs
 
 

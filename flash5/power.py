@@ -15,7 +15,6 @@ SCHEDULE = ["t_start", "t_low", "samples", "cycles", "cycles_low", "lsb", "vdd"]
 CURRENTS = ["vdda_a", "vrefh_a", "vrefl_a", "ibias_a", "ibias_v"]
 VREFH_V, VREFL_V = 1.25, 0.75
 DECISION_DELAY = 3e-9
-CLOCK_PERIOD = 5e-9
 
 
 def toggle_rate(decisions):
@@ -44,7 +43,7 @@ def figures(folder):
     log = read_values(folder / "run.log", CURRENTS)
     time, half = table["time"], schedule["vdd"] / 2
     count = int(schedule["samples"])
-    if schedule["t_low"] < schedule["t_start"] + count * CLOCK_PERIOD:
+    if schedule["t_low"] < schedule["t_start"] + count * measure.CLOCK_PERIOD:
         raise BenchError("the low-frequency record starts inside the near-Nyquist record")
 
     edges = rising_edges(time, table["clk"], half)

@@ -21,9 +21,7 @@ def recovery(folder, name, columns, schedule):
     """Time in ns from PD release until every later code lies within 1 LSB of the stepped input."""
     table = read_table(folder / name, columns)
     time = table["time"]
-    bits = [table[column] for column in columns if column.startswith("code")]
-    _, _, codes, outputs = measure.clocked_codes(time, table["clk"], table["diff"], bits,
-                                                 schedule["lsb"], schedule["vdd"])
+    _, _, codes, outputs = measure.clocked_codes(table, schedule)
     release = schedule["t_release"]
     stepped = float(at(time, table["diff"], [release])[0]) / schedule["lsb"]
     found = measure.recovery_time(outputs, codes, stepped, release)

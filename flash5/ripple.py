@@ -19,9 +19,7 @@ RIPPLE_MIN_VPP = 0.04
 def figures(folder):
     table = read_table(folder / "ripple.txt", COLUMNS)
     schedule = read_values(folder / "schedule.txt", SCHEDULE)
-    bits = [table[name] for name in COLUMNS[3:]]
-    edges, _, codes, _ = measure.clocked_codes(table["time"], table["clk"], table["diff"], bits,
-                                               schedule["lsb"], schedule["vdd"])
+    edges, _, codes, _ = measure.clocked_codes(table, schedule)
 
     # A level's reference starts one clock after its input step
     levels = {"mid": (schedule["t_settle"], schedule["t_rip_mid"]),
