@@ -114,7 +114,7 @@ planted faults and the unit tests. The whole-converter runs add up to about 220 
 runs to about 10 minutes and the rest to a few minutes. On 8 cores this is about 30 minutes of
 runs, and the longest single run, about 21 minutes, sets the tail.
 
-The whole `.ci/run` on a clean clone of this stage took 2,080 s (35 minutes) of wall time on 8
-cores: set-up, build and 94 unit tests in about a minute, and 2,036 s in the sign-off tool's spec
-check, with 9 s for the two planted faults. That is inside the architecture's 60 minutes and above
+The whole `.ci/run` on a clean clone of this stage took 1,906 s (32 minutes) of wall time on 8
+cores: set-up, build and 94 unit tests in about a minute, and 1,869 s in the sign-off tool's spec
+check, with 8 s for the two planted faults. An earlier run of the same benches took 2,080 s. That is inside the architecture's 60 minutes and above
 its aim of 30.
