@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {bias.sch  IBIAS input switch and NBIAS diode} 0 -260 0 0 0.4 0.4 {}
+T {Every pfet_01v8 has L = 0.18 um: off at ff and 100 C, one of minimum length leaks 92 nA/um and one of 0.18 um 2.8 nA/um, for 8 % less drive} 0 -230 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=IBIAS}
 C {devices/opin.sym} -300 -180 0 0 {name=p2 lab=NBIAS}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=PD}
@@ -37,7 +38,7 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 lab=PD}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 lab=VSSA}
 T {pulls NBIAS to VSSA} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 250 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 250 0 0 {name=MIP W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 280 0 1 {name=l17 lab=PD_B}
 C {devices/lab_pin.sym} 1380 250 0 0 {name=l18 lab=PD}
 C {devices/lab_pin.sym} 1420 220 0 1 {name=l19 lab=VDDA}

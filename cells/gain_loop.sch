@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {gain_loop.sch  replica preamp and error amplifier for VTAIL} 0 -260 0 0 0.4 0.4 {}
+T {Every pfet_01v8 has L = 0.18 um: off at ff and 100 C, one of minimum length leaks 92 nA/um and one of 0.18 um 2.8 nA/um, for 8 % less drive} 0 -230 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=REF}
@@ -193,7 +194,7 @@ C {devices/lab_pin.sym} 1500 2220 0 1 {name=l111 lab=COMPENSATION}
 C {devices/lab_pin.sym} 1500 2280 0 1 {name=l112 lab=ERROR}
 T {Miller capacitor} 1560 2240 0 0 0.2 0.2 {}
 T {Output stage: clamp current steered between VTAIL and VSSA} 0 2450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2650 0 0 {name=MCS W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2650 0 0 {name=MCS W=2 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2680 0 1 {name=l113 lab=CLAMP_TOP}
 C {devices/lab_pin.sym} -20 2650 0 0 {name=l114 lab=PD}
 C {devices/lab_pin.sym} 20 2620 0 1 {name=l115 lab=VDDA}
@@ -234,7 +235,7 @@ C {devices/lab_pin.sym} 980 2900 0 0 {name=l137 lab=PBIAS}
 C {devices/lab_pin.sym} 1020 2870 0 1 {name=l138 lab=CLAMP_SUPPLY}
 C {devices/lab_pin.sym} 1020 2900 0 1 {name=l139 lab=VDDA}
 T {clamp current, under 1.5 x the diode current at every corner} 1060 2890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2900 0 0 {name=MSLEEP W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 2900 0 0 {name=MSLEEP W=40 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 2930 0 1 {name=l140 lab=CLAMP_SUPPLY}
 C {devices/lab_pin.sym} 2480 2900 0 0 {name=l141 lab=PD}
 C {devices/lab_pin.sym} 2520 2870 0 1 {name=l142 lab=VDDA}
@@ -283,13 +284,13 @@ C {devices/lab_pin.sym} -20 3550 0 0 {name=l169 lab=PD}
 C {devices/lab_pin.sym} 20 3580 0 1 {name=l170 lab=VSSA}
 C {devices/lab_pin.sym} 20 3550 0 1 {name=l171 lab=VSSA}
 T {pulls VTAIL to VSSA} 60 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3550 0 0 {name=MPDE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3550 0 0 {name=MPDE W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3580 0 1 {name=l172 lab=ERROR}
 C {devices/lab_pin.sym} 480 3550 0 0 {name=l173 lab=PD_B}
 C {devices/lab_pin.sym} 520 3520 0 1 {name=l174 lab=VDDA}
 C {devices/lab_pin.sym} 520 3550 0 1 {name=l175 lab=VDDA}
 T {turns MS2 off} 560 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3550 0 0 {name=MPDB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3550 0 0 {name=MPDB W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3580 0 1 {name=l176 lab=PBIAS}
 C {devices/lab_pin.sym} 980 3550 0 0 {name=l177 lab=PD_B}
 C {devices/lab_pin.sym} 1020 3520 0 1 {name=l178 lab=VDDA}
@@ -301,13 +302,13 @@ C {devices/lab_pin.sym} 2980 3550 0 0 {name=l181 lab=PD}
 C {devices/lab_pin.sym} 3020 3580 0 1 {name=l182 lab=VSSA}
 C {devices/lab_pin.sym} 3020 3550 0 1 {name=l183 lab=VSSA}
 T {turns MNB off} 3060 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3550 0 0 {name=MPDD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3550 0 0 {name=MPDD W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3580 0 1 {name=l184 lab=DRIVE}
 C {devices/lab_pin.sym} 1480 3550 0 0 {name=l185 lab=PD_B}
 C {devices/lab_pin.sym} 1520 3520 0 1 {name=l186 lab=VDDA}
 C {devices/lab_pin.sym} 1520 3550 0 1 {name=l187 lab=VDDA}
 T {MCTL off; DRIVE falls at release and drags ERROR with it} 1560 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3550 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3550 0 0 {name=MIP W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 3580 0 1 {name=l188 lab=PD_B}
 C {devices/lab_pin.sym} 1980 3550 0 0 {name=l189 lab=PD}
 C {devices/lab_pin.sym} 2020 3520 0 1 {name=l190 lab=VDDA}

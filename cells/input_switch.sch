@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {input_switch.sch  input and calibration switches of one preamp} 0 -500 0 0 0.4 0.4 {}
+T {Every pfet_01v8 has L = 0.18 um: off at ff and 100 C, one of minimum length leaks 92 nA/um and one of 0.18 um 2.8 nA/um, for 8 % less drive} 0 -470 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=CALP}
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 660 210 0 1 {name=l31 lab=CALN}
 C {devices/lab_pin.sym} 660 240 0 1 {name=l32 lab=VDDA}
 T {same as the CALP gate} 710 230 0 0 0.2 0.2 {}
 T {Mode drivers} 1200 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=MINVP1 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=MINVP1 W=8 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -170 0 1 {name=l33 lab=CAL_B}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l34 lab=CAL}
 C {devices/lab_pin.sym} 1260 -230 0 1 {name=l35 lab=VDDA}
@@ -77,7 +78,7 @@ C {devices/lab_pin.sym} 1220 -60 0 0 {name=l38 lab=CAL}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 1260 -60 0 1 {name=l40 lab=VSSA}
 T {only switches the mode} 1310 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -200 0 0 {name=MINVP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -200 0 0 {name=MINVP2 W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -170 0 1 {name=l41 lab=CAL_D}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l42 lab=CAL_B}
 C {devices/lab_pin.sym} 1560 -230 0 1 {name=l43 lab=VDDA}

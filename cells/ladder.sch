@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {ladder.sch  reference ladder, 128 segments} 0 -500 0 0 0.4 0.4 {}
+T {Every pfet_01v8 has L = 0.18 um: off at ff and 100 C, one of minimum length leaks 92 nA/um and one of 0.18 um 2.8 nA/um, for 8 % less drive} 0 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VREFH}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VREFL}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=T[128:0]}
@@ -18,7 +19,7 @@ C {devices/lab_pin.sym} 40 -170 0 1 {name=l2 lab=T[127:0]}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l3 lab=VSSA}
 T {129 ohm each, 16.6 kohm in all, 30 uA} 110 -210 0 0 0.2 0.2 {}
 T {End switches} 400 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MTOP W=150 L=0.15 nf=30 mult=20 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MTOP W=150 L=0.18 nf=30 mult=20 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -170 0 1 {name=l4 lab=T[128]}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l5 lab=PD_DELAYED}
 C {devices/lab_pin.sym} 460 -230 0 1 {name=l6 lab=VREFH}
@@ -43,7 +44,7 @@ C {devices/lab_pin.sym} 920 -120 0 0 {name=l17 lab=PD}
 C {devices/lab_pin.sym} 960 -90 0 1 {name=l18 lab=VSSA}
 C {devices/lab_pin.sym} 960 -120 0 1 {name=l19 lab=VSSA}
 T {turns the 1.8 mm bottom switch off within a few ns} 1010 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=MINVP2 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=MINVP2 W=8 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -170 0 1 {name=l20 lab=PD_DELAYED}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l21 lab=PD_B}
 C {devices/lab_pin.sym} 1260 -230 0 1 {name=l22 lab=VDDA}

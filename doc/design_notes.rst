@@ -216,8 +216,10 @@ Each failure met so far is listed with its cause and its fix.
        SR latch pull-ups and first buffers (about 0.31 uA each, held in precharge), the clock
        driver's W 64 output pfet with CLKC low (2.9 uA), the input switch and tap select inverters;
        the logic adds 2.8 uA
-     - open: hvt or longer pfets there, CLKC held high or an hvt header in power-down, and less
-       logic leakage
+     - every pfet_01v8 at L 0.18 um, which leaks 2.8 nA/um off at ff and 100 C for 8 % less drive,
+       and the clock driver's output pfet widened to 72 um: 3.33 uA at ff_hot (0.53 uA analog core,
+       2.80 uA logic), recovery 28.6 ns (``signoff sim signoff/flash.toml powerdown --corner
+       ff_hot``, schematic). The stretch of 1 uA stays missed by the logic's leakage
    * - Power-down windows disagreed by 11.5 % at tt
      - the currents were averaged point by point from the written waveforms, which missed the
        50 uA spikes that the running bench clock puts into the gated driver at every edge
