@@ -235,3 +235,47 @@ Each failure met so far is listed with its cause and its fix.
        bench
      - the added preamps drew their current through the shared 1 ohm supply resistor
      - the differential network has its own supply
+
+5. Input skew attempts
+======================
+
+Three changes of the input network were simulated with the input_switch bench (``signoff sim
+signoff/flash.toml input_switch --corner tt,ss_cold,ff_hot``, schematic, each in its own copy of the
+tree). None reached the product. Before them the shared delay change was 101, 210 and 39.6 ps and
+the differential one 43, 91 and 13.5 ps at tt, ss_cold and ff_hot, against 10 ps.
+
+At 50 ohm, 10 ps allows 200 fF of capacitance change on each input node, 20 fF for each of the ten
+preamps. One switch with its preamp load moves from 0.50 pF at 0.75 V to 1.04 pF at 1.25 V at
+ss_cold, nine times the allowance in its even part and 26 times in all. The ten preamp pairs alone,
+wired straight to the 50 ohm source, give 2.6 ps at ss_cold, so the series switch is what holds the
+rows from their limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - change
+     - shared, tt / ss_cold / ff_hot
+     - differential
+     - cost
+   * - 1. Each series pfet in its own n-well, tied to its input in normal mode and lifted by an nfet
+       in calibration, with an 80 um pfet and a 20 um nfet
+     - 11.0 / 18.0 / 5.4 ps
+     - 15.7 / 22.6 / 7.3 ps
+     - one switch's delay change 10.9 ps at ss_cold, over its own 10 ps row
+   * - 2. A 560 um pfet whose gate is held 0.55 V below its input by a res_high_po resistor and a
+       20 uA sink, well on the input
+     - 12.5 / 17.6 / 11.2 ps
+     - 7.2 / 12.9 / 5.0 ps
+     - 10.8 ps for one switch at ss_cold, 20 uA a switch, 0.2 mA from each input pin, a new bias
+       port; the sink's output resistance moves the shift by 66 mV over the range
+   * - 3. No series switch: each preamp calibrated through a second pair on each side whose tail
+       takes the current in calibration
+     - not measured with real gates (about 8 to 12 ps estimated)
+     - 4.0 / 2.7 / 4.5 ps
+     - the calibrated pairs are not the signal pairs: 16 fixed-seed samples at tt left 4.6 mV rms
+       (worst 9.2 mV) between them, against the 6 mV residual offset limit
+
+The rows input_skew_shared and input_skew_differential stay unmet with the product's figures. Their
+best figures with a working calibration are 17.6 ps (shared, attempt 2) and 12.9 ps (differential,
+attempt 2) at ss_cold.
