@@ -38,10 +38,34 @@ Each tap_select has 32 lvt transmission gates (nfet W 1 um, pfet W 6 um in two f
 inverters. The input_switch's series gates are a 240 um lvt pfet and a 10 um lvt nfet, driven by
 local mode inverters. The interpolation strings have 18 kohm segments (5.5 R_L), so a whole interior
 string is 22 R_L. The comparator is a StrongARM latch with an 8 um by 0.35 um lvt input pair, two
-inverters on each side and a NAND SR latch, 30 devices. The clock driver tapers by 4 to a 64 um and
+inverters on each side and a NAND SR latch, 27 devices. The clock driver tapers by 4 to a 72 um and
 24 um final stage for the 31 comparators, and has a separate small branch for the logic.
 
-1.4 Logic
+1.4 Layout of the interior slice
+--------------------------------
+
+layout/slice.tcl draws the interior slice in Magic from the kit's device generators, 105.5 um by
+79.1 um (8,341 um2), and ``make layout`` writes build/layout/slice.gds. The tap select's 16 rows sit
+on the west edge, where every ladder tap, select line and calibration level enters on metal 3 beside
+the ladder. A column of metal 4 buses carries the shared lines (VINP, VINN, CAL, PD, VTAIL). The
+preamp lies at the bottom with its input switch above it, the interpolation string in the middle
+with its P and N halves interleaved, and the four comparators on the east edge, where THERM leaves
+towards the logic. The preamp's pairs and each comparator's input pair are common-centroid arrays of
+two-finger units in the order A B B A, with a dummy finger at each end.
+
+The string reaches the comparators through up to 36 kohm, so the comparator's clock kickback turns
+any capacitance difference between its two inputs into offset. The surroundings of each pair are
+mirrored, the comparators are not flipped and the two halves of the string interleave. The slice's
+own configuration (signoff/slice.toml) passes DRC, matches 239 devices and 66 ports in LVS, and
+extracts 1,045 fF of wiring, capacitance only.
+
+Only P3 of the converter simulates the extracted slice. The other interior slices use
+slice_schematic, the same devices with each net's extracted capacitance lumped to VSSA. With all
+seven interior slices extracted (585 devices each, one per finger), the ripple bench at tt did not
+finish within its 15 minutes, where it took 6 minutes on the schematic. OUTP, OUTN, BP and BN are
+labelled inside the slice and not yet placed at matching edges, so slices do not join by abutment.
+
+1.5 Logic
 ---------
 
 flash_logic synthesises to 534 cells (4702 um2) on sky130_fd_sc_hd. The select lines are decoded
@@ -235,6 +259,22 @@ Each failure met so far is listed with its cause and its fix.
        bench
      - the added preamps drew their current through the shared 1 ohm supply resistor
      - the differential network has its own supply
+   * - Drawn slice's comparator read 1 over the whole +/-8 mV ramp of its bench
+     - its inputs carried 5.6 and 4.3 fF of wiring behind the string's 36 kohm taps, so the clock
+       kickback shifted the threshold by more than 8 mV
+     - surroundings of each pair mirrored and the string's halves interleaved: the extracted
+       threshold lies within 0.25 mV of the schematic's at tt
+   * - Metal 1 spacing errors beside every transistor with a gate contact on one side
+     - the kit's transistor generator centres its cell on the gate contacts, which moved the
+       channel by 0.155 to 0.18 um
+     - the drawing procedure shifts the generated cell back
+   * - Every transistor missing from the first GDS
+     - a procedure of the script named snap replaced Magic's own snap command, which the kit's
+       generators call
+     - renamed, and the GDS's layer areas checked after each change
+   * - LVS mismatch in the preamp
+     - pair B's drain bars drawn in the wrong order
+     - reordered
 
 5. Input skew attempts
 ======================

@@ -1,17 +1,87 @@
 * ==============================================================================
 * slice.spice  one calibrated preamp with its four comparators
 * ==============================================================================
-* Wire capacitors marked "wire" are estimated wire loads, not extracted.
+
+* ------------------------------------------------------------------------------
+* Drawn slice
+* ------------------------------------------------------------------------------
+* The layout of every interior slice.  Only P3 simulates its extracted netlist:
+* extracting all seven interior slices more than doubled each whole-converter
+* run.  The others use slice_schematic.
 
 .subckt slice VINP VINN
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
 + CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
+xbody VINP VINN
++ TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
++ TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
++ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ INP INN REFP REFN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0
++ slice_body
+.ends slice
 
 * ------------------------------------------------------------------------------
-* Front end
+* Schematic stand-in
 * ------------------------------------------------------------------------------
+
+.subckt slice_schematic VINP VINN
++ TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
++ TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
++ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
+xbody VINP VINN
++ TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
++ TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
++ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ INP INN REFP REFN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0
++ slice_body
+
+* Wire loads from the drawn slice's capacitance-only extraction, each net's
+* total with its couplings taken to VSSA
+cwire_vinp   VINP   VSSA 62f
+cwire_vinn   VINN   VSSA 66f
+cwire_inp    INP    VSSA 63f
+cwire_inn    INN    VSSA 64f
+cwire_refp   REFP   VSSA 66f
+cwire_refn   REFN   VSSA 62f
+cwire_outp   OUTP   VSSA 23f
+cwire_outn   OUTN   VSSA 23f
+cwire_cp0    CP0    VSSA 5.8f
+cwire_cn0    CN0    VSSA 5.6f
+cwire_cp1    CP1    VSSA 5.6f
+cwire_cn1    CN1    VSSA 5.2f
+cwire_cp2    CP2    VSSA 5.1f
+cwire_cn2    CN2    VSSA 4.8f
+cwire_cp3    CP3    VSSA 5.2f
+cwire_cn3    CN3    VSSA 5.1f
+cwire_th0    THERM0 VSSA 3.9f
+cwire_th1    THERM1 VSSA 3.9f
+cwire_th2    THERM2 VSSA 4.0f
+cwire_th3    THERM3 VSSA 3.9f
+cwire_clkc   CLKC   VSSA 15f
+cwire_vtail  VTAIL  VSSA 24f
+cwire_cal    CAL    VSSA 24f
+cwire_pd     PD     VSSA 20f
+cwire_calp   CALP   VSSA 12f
+cwire_caln   CALN   VSSA 10f
+.ends slice_schematic
+
+* ------------------------------------------------------------------------------
+* Devices
+* ------------------------------------------------------------------------------
+
+.subckt slice_body VINP VINN
++ TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
++ TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
++ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ INP INN REFP REFN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0
+
+* Front end
 
 xswitch VINP VINN CALP CALN CAL INP INN VDDA VSSA input_switch
 xtaps TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
@@ -20,9 +90,7 @@ xtaps TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + REFP REFN VDDA VSSA tap_select
 xpreamp INP INN REFP REFN OUTP OUTN VTAIL PD VDDA VSSA preamp
 
-* ------------------------------------------------------------------------------
 * Interpolation and comparators
-* ------------------------------------------------------------------------------
 
 xstring OUTP OUTN BP BN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0 VSSA interp_string
 xcomp0 CP0 CN0 CLKC THERM0 THERMB0 VDDA VSSA comparator
@@ -30,26 +98,4 @@ xcomp1 CP1 CN1 CLKC THERM1 THERMB1 VDDA VSSA comparator
 xcomp2 CP2 CN2 CLKC THERM2 THERMB2 VDDA VSSA comparator
 xcomp3 CP3 CN3 CLKC THERM3 THERMB3 VDDA VSSA comparator
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cwire_inp   INP    VSSA 10f
-cwire_inn   INN    VSSA 10f
-cwire_refp  REFP   VSSA 20f
-cwire_refn  REFN   VSSA 20f
-cwire_outp  OUTP   VSSA 10f
-cwire_outn  OUTN   VSSA 10f
-cwire_cp0   CP0    VSSA 5f
-cwire_cn0   CN0    VSSA 5f
-cwire_cp1   CP1    VSSA 5f
-cwire_cn1   CN1    VSSA 5f
-cwire_cp2   CP2    VSSA 5f
-cwire_cn2   CN2    VSSA 5f
-cwire_cp3   CP3    VSSA 5f
-cwire_cn3   CN3    VSSA 5f
-cwire_th0   THERM0 VSSA 5f
-cwire_th1   THERM1 VSSA 5f
-cwire_th2   THERM2 VSSA 5f
-cwire_th3   THERM3 VSSA 5f
-.ends slice
+.ends slice_body
