@@ -81,6 +81,29 @@ logic-power: $(LOGIC_NET)
 	    PDK_ROOT=$(PDK_ROOT) LOGIC_TOGGLE_RATE=$$rate sta -no_splash -exit flow/power.tcl; \
 	done
 
+# ------------------------------------------------------------------------------
+# Layout: the interior slice in Magic and its picture
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_GDS  := $(BUILD)/layout/slice.gds
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: $(SLICE_GDS)
+
+# Magic in batch mode exits without an error status when the script fails,
+# so the rule checks that the GDS was written.
+$(SLICE_GDS): layout/slice.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null > $(@D)/slice.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see $(@D)/slice.log"; exit 1; }
+
+layout-plot: $(SLICE_GDS)
+	$(PYTHON_EXE) layout/plot_slice.py $(SLICE_GDS) doc/slice_layout.png
+
 # ==============================================================================
 # Set-up, tests and sign-off
 # ==============================================================================
@@ -99,11 +122,11 @@ ci: setup check
 # installed here.
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem verilator yosys sta iverilog signoff; do \
+	@for tool in ngspice xschem magic verilator yosys sta iverilog signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
-build: netlists cosim logic
+build: netlists cosim logic layout
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -127,3 +150,40 @@ converter: setup build
 	signoff sim $(SIGNOFF) converter --corner $(CORNER)
 	@echo "---- codes, from $(RUN_FOLDER)/codes.txt"
 	@cat $(RUN_FOLDER)/codes.txt
+
+# ==============================================================================
+# Corner sweeps
+# ==============================================================================
+
+SWEEPS              := $(BUILD)/sweeps
+CROSSED             := signoff/sweeps/crossed.toml
+CROSSED_CORNERS     := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
+CROSSED_BENCHES     := gain_loop tap_select input_switch comparator powerdown ripple
+CROSSED_RUNS        := $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=$(SWEEPS)/crossed/$(bench)/%))
+MISMATCH_RUNS       := $(SWEEPS)/mismatch/calibration/ss_cold $(SWEEPS)/mismatch/calibration/ff_hot \
+                       $(SWEEPS)/mismatch/gain_loop/ff_hot
+SAMPLES_calibration := 3
+SAMPLES_gain_loop   := 5
+TIMED               := /usr/bin/time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e\nexit_status = %x'
+
+.PHONY: crossed mismatch
+
+# Each run is one bench at one corner, single-threaded and in its own folder,
+# so make -j 2 runs two side by side.  A run that fails still leaves its .time
+# file, which the table reports, and make goes on to the next run.
+crossed: $(CROSSED_RUNS:%=%.time)
+	$(PYTHON) -m flash5.sweeps $(CROSSED) $(SWEEPS)/crossed.txt $(CROSSED_RUNS)
+
+mismatch: $(MISMATCH_RUNS:%=%.time)
+	$(PYTHON) -m flash5.sweeps $(SIGNOFF) $(SWEEPS)/mismatch.txt $(MISMATCH_RUNS)
+
+# Only the comparator's row takes samples at a crossed corner
+$(SWEEPS)/crossed/%.time: $(CROSSED) | build
+	@mkdir -p $(@D)
+	-$(TIMED) -o $@ signoff sim -j 1 --out $(SWEEPS)/crossed/$* $(CROSSED) $(*D) --corner $(*F) \
+	    $(if $(filter comparator,$(*D)),,--samples 0)
+
+$(SWEEPS)/mismatch/%.time: | build
+	@mkdir -p $(@D)
+	-$(TIMED) -o $@ signoff sim -j 1 --out $(SWEEPS)/mismatch/$* $(SIGNOFF) $(*D) --corner $(*F) \
+	    --samples $(SAMPLES_$(*D))

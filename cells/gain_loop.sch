@@ -114,11 +114,11 @@ C {devices/lab_pin.sym} 230 1200 0 0 {name=l60 lab=NBIAS}
 C {devices/lab_pin.sym} 270 1230 0 1 {name=l61 lab=VSSA}
 C {devices/lab_pin.sym} 270 1200 0 1 {name=l62 lab=VSSA}
 T {two bias units, 20 uA} 310 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=RSHIFT W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=RSHIFT W=1 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 750 1170 0 1 {name=l63 lab=TAIL_1}
 C {devices/lab_pin.sym} 750 1230 0 1 {name=l64 lab=SHIFT_1}
 C {devices/lab_pin.sym} 730 1200 0 0 {name=l65 lab=VSSA}
-T {10 kohm brings MT1 near the drain voltage of MT2, so the two tails match} 810 1190 0 0 0.2 0.2 {}
+T {5 kohm brings MT1 near the drain voltage of MT2. 10 kohm left MT1 in triode at ff, 85 C and 1.62 V} 810 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 1200 0 0 {name=MT2 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 1170 0 1 {name=l66 lab=TAIL_2}
 C {devices/lab_pin.sym} 1230 1200 0 0 {name=l67 lab=NBIAS}
@@ -271,12 +271,12 @@ C {devices/lab_pin.sym} 980 3150 0 0 {name=l161 lab=VTAIL}
 C {devices/lab_pin.sym} 1020 3180 0 1 {name=l162 lab=VSSA}
 C {devices/lab_pin.sym} 1020 3150 0 1 {name=l163 lab=VSSA}
 T {two tail units: low VTAIL impedance keeps that pole far above the unity gain} 1060 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3150 0 0 {name=MCLAMP W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3150 0 0 {name=MCLAMP W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3120 0 1 {name=l164 lab=LIMIT}
 C {devices/lab_pin.sym} 1480 3150 0 0 {name=l165 lab=PCAS}
 C {devices/lab_pin.sym} 1520 3180 0 1 {name=l166 lab=DRIVE}
 C {devices/lab_pin.sym} 1520 3150 0 1 {name=l167 lab=VSSA}
-T {holds DRIVE a Vgs below PCAS, just past full steering, so the loop leaves the current clamp quickly} 1560 3140 0 0 0.2 0.2 {}
+T {holds DRIVE a Vgs below PCAS, just past full steering, so the loop leaves the current clamp quickly. Standard Vt: an lvt one held DRIVE at ff, 85 C and 1.62 V and cut the loop gain to 17 dB} 1560 3140 0 0 0.2 0.2 {}
 T {Power-down} 0 3350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3550 0 0 {name=MPDV W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3520 0 1 {name=l168 lab=VTAIL}
