@@ -101,8 +101,8 @@ rq_dummies q_dummies 0 1e12
 set num_threads=1
 save v(diff) v(clk) v(pd) v(xflash.core_pd) v(code4) v(code3) v(code2) v(code1) v(code0) v(cal_done)
 + v(q_vdda) v(q_vrefh) v(q_vrefl) v(q_ibias) v(q_ladder) v(q_bias) v(q_loop) v(q_clock) v(q_slices)
-+ v(q_dummies) v(xflash.xcore.vtail) v(xflash.xcore.xp3.xbody.xpreamp.tail_a) v(xflash.xcore.outp3)
-+ v(xflash.xcore.outn3)
++ v(q_dummies) v(xflash.xcore.vtail) v(xflash.xcore.xp2.xbody.xpreamp.tail_a) v(xflash.xcore.outp2)
++ v(xflash.xcore.outn2)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
 + v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18)
 + v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27)
@@ -111,8 +111,8 @@ run
 print t_pd t_step t_release t_window c_meter lsb vdd > schedule.txt
 wrdata charges.txt v(q_vdda) v(q_vrefh) v(q_vrefl) v(q_ibias) v(q_ladder) v(q_bias) v(q_loop)
 + v(q_clock) v(q_slices) v(q_dummies)
-wrdata bias_trace.txt v(xflash.xcore.vtail) v(xflash.xcore.xp3.xbody.xpreamp.tail_a) v(xflash.xcore.outp3)
-+ v(xflash.xcore.outn3)
+wrdata bias_trace.txt v(xflash.xcore.vtail) v(xflash.xcore.xp2.xbody.xpreamp.tail_a) v(xflash.xcore.outp2)
++ v(xflash.xcore.outn2)
 linearize v(diff) v(clk) v(pd) v(xflash.core_pd) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata powerdown.txt v(diff) v(clk) v(pd) v(xflash.core_pd) v(code4) v(code3) v(code2) v(code1) v(code0)
 * Batch mode would run the .tran line once more after this block

@@ -275,6 +275,12 @@ Each failure met so far is listed with its cause and its fix.
    * - LVS mismatch in the preamp
      - pair B's drain bars drawn in the wrong order
      - reordered
+   * - Gain loop DC loop gain 16.8 dB at ff, 85 C and 1.62 V, below 0 dB in two of five
+       mismatch samples, start-up up to 115 ns
+     - the 10 kohm level shift left the tail source MT1 in triode, and the lvt MCLAMP held DRIVE
+       where full steering needs it, so the clamp sat in the loop
+     - 5 kohm level shift and a standard-Vt MCLAMP: 43.8 dB, and 35 to 50 dB with start-up of
+       83 ns at most over five samples (Flash5 corner sweeps, sections 4 and 5)
 
 5. Input skew attempts
 ======================

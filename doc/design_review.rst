@@ -154,18 +154,24 @@ or "stage 3" is not built yet, and its row stands in signoff/pending.
 2. Open cases
 =============
 
-Three cases stand unmet on the schematic and are listed in signoff/pending with the figures of runs
+Two cases stand unmet on the schematic and are listed in signoff/pending with the figures of runs
 through the sign-off tool. At ss_cold, ten input switches on one 50 ohm source change the input
 delay by 210 ps over 0.75 to 1.25 V (101 ps at tt), and with both inputs driven as in the converter
 the differential delay still changes by 91 ps (43 ps at tt, 13.5 ps at ff_hot) against 10 ps. Each
 switch's input capacitance rises from 0.51 pF at 0.75 V to 1.04 pF at 1.25 V at ss_cold, so the sum
-over the two sides peaks at zero input, and this even part does not cancel. Sizing does not fix it.
-The transistor SNDR of the power bench is 29.0 dB at 93.75 MHz against 32.4 dB at 6.25 MHz at tt.
+over the two sides peaks at zero input, and this even part does not cancel. Three recorded attempts
+(Flash5 design notes, section 5) reached 17.6 and 12.9 ps at ss_cold at best with a working
+calibration. The transistor SNDR of the power bench is 29.0 dB at 93.75 MHz against 32.4 dB at
+6.25 MHz at tt.
 
-The power-down current at ff_hot is 17.4 uA against 5 uA. Of the core's 14.6 uA, about 10 uA leaks
-through off minimum-length pfet_01v8 devices in the comparators' SR latches and buffers, which sit
-in precharge with both outputs high, and about 3 uA through the clock driver's output stage. The
-logic adds 2.8 uA of leakage at ff_100C_1v95. These paths are for the corner stage.
+The power-down current at ff_hot was 17.4 uA against 5 uA, through off minimum-length pfet_01v8
+devices in the comparators, the clock driver and the inverters. With every pfet_01v8 at L 0.18 um
+it is 3.33 uA (``signoff sim signoff/flash.toml powerdown --corner ff_hot``), of which 2.80 uA is
+the logic's leakage at ff_100C_1v95, so the 1 uA stretch stays missed.
+
+At the crossed corners (Flash5 corner sweeps) the gain loop lost its loop gain at ff, 85 C and
+1.62 V and was mended. One input switch's delay change of 27.7 ps at ss, 0 C and 1.98 V and the
+comparator bench's tolerance at ff, 85 C and 1.62 V stay listed in signoff/pending.
 
 The trim step now settles to 0.155 mV at ss_cold, 0.032 mV at tt and 0.0099 mV at ff_hot at the
 deciding edge, with three clocks a bit.
