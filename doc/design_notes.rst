@@ -110,7 +110,8 @@ late because the input network and the preamps delay the ramp by about 1 ns. COR
 throughout, as PD is.
 
 The powerdown bench at tt (``signoff sim signoff/flash.toml powerdown --corner tt``, schematic)
-saves VTAIL, P3's tail and its outputs. PD rises at 147.5 ns and VTAIL falls from 0.723 V to 3 mV
+saved VTAIL, P3's tail and its outputs. With P3 now the extracted slice, whose inner nets carry
+flattened names, the bench saves P2's tail and outputs in their place. PD rises at 147.5 ns and VTAIL falls from 0.723 V to 3 mV
 within 2.5 ns. The outputs rise to VDDA within 10 ns. P3's tail node, left floating with the tail
 device off, climbs from 0.58 V to 0.81 V over the 600 ns of power-down as it charges through the
 input devices in weak inversion, and this is the slow part of the supply current's decay. After the
@@ -128,7 +129,21 @@ lie within the half trim step of 3.9 mV that the search can resolve. The bench p
 over that half step as mode_difference_mv, 0.59 mV in both samples. It would show an offset that
 calibration mode sees differently from normal operation, and this reading does not tell such an
 offset from the probe's resolution. The third sample, run in CI only, stored code 7 on P2 and code 9 on P7,
-and every residual then lies within 1.5 mV, with 6.3 mV of offset before trim.
+and every residual then lay within 1.5 mV, with 6.3 mV of offset before trim.
+
+With P3 extracted, its fingers are separate devices that draw their own mismatch, and every later
+device of the netlist draws another value, so the CI run of this stage saw three new samples. The
+first two give worst residuals of 4.5 mV (mode difference 0.59 mV). In the third, P0 stores code 9
+where its normal-mode offset of -1.8 mV asks for 8, and its residual is 6.0 mV, at the 6 mV limit:
+the search saw P0's offset at least 2.1 mV further out than normal operation does. P0 sits beside
+the bottom dummy, so the end error and the neighbour coupling of the budget (0.8 and 0.3 mV
+planned) are the first suspects, but the difference was not traced in this stage.
+
+Other figures moved with the drawn slice and the extracted loads on the other slices. The power
+bench's transistor SNDR fell from 29.0 to 27.4 dB at 93.75 MHz and from 32.4 to 31.6 dB at
+6.25 MHz, with the input and reference nets of each slice now carrying 62 to 66 fF of wiring where
+10 to 20 fF had been estimated. The comparator bench's referred offset sigma over 20 samples is
+0.92 mV with the extracted slice against 1.63 mV on the schematic, again over new draws.
 
 4. Design failures
 ==================
@@ -281,6 +296,13 @@ Each failure met so far is listed with its cause and its fix.
        where full steering needs it, so the clamp sat in the loop
      - 5 kohm level shift and a standard-Vt MCLAMP: 43.8 dB, and 35 to 50 dB with start-up of
        83 ns at most over five samples (Flash5 corner sweeps, sections 4 and 5)
+   * - Power-down current still changing by 10.2 % between its last two 40 ns windows at ss_cold
+       (own row, 10 %; 9.2 % in the stage before), in the CI run of the drawn slice
+     - the floating preamp tail nodes charge through their input pairs for longer than the 600 ns
+       of power-down, as read at tt in the stage before; what moved the figure from 9.2 % was not
+       traced
+     - open: the CI run fails on this row; a preamp tail that does not float in power-down, or a
+       longer power-down in the bench, is to be tried
 
 5. Input skew attempts
 ======================

@@ -7,9 +7,12 @@ Flash5 simulation budget
 
 The architecture budgets 30 minutes of CPU for each simulated microsecond of the whole converter with
 KLU, 2 minutes of set-up, 32 minutes for the longest whole-converter bench and 60 minutes for all of
-CI on 8 cores, with 30 minutes as the aim. Every figure below is the time of one single-threaded
-ngspice run through `signoff sim` at tt on this machine (8 cores), while four to seven other runs
-shared it, as they do in CI. Each whole-converter time includes its set-up.
+CI on 8 cores, with 30 minutes as the aim. Every figure below is the wall time of one
+single-threaded ngspice run at tt in the first CI run of this stage on a clean clone, taken from its run
+folder's first and last files, while seven other runs shared the 8 cores. Each whole-converter time
+includes its set-up. Since this stage, P3 of every whole-converter bench and the comparator bench's
+slice are the drawn slice extracted with capacitance only, 585 devices (one a finger) where the
+schematic has 239.
 
 .. list-table::
    :header-rows: 1
@@ -38,55 +41,61 @@ shared it, as they do in CI. Each whole-converter time includes its set-up.
    * - input_switch
      - 30 input switches alone, then 10 with their preamps and taps; AC at 17 levels
      - AC
-     - 150 s
+     - 130 s
      - 3
    * - comparator
-     - ladder, bias, gain loop, clock driver, one slice and its upper preamp
+     - ladder, bias, gain loop, clock driver, one drawn slice and its upper preamp
      - 610 ns
-     - 27 s
+     - 82 s (27 s on the schematic)
      - 21 (20 samples)
    * - power
      - whole converter, 93.75 MHz and 6.25 MHz tones, codes at 8
      - 0.48 us
-     - 9.7 min
+     - 12.7 min
      - 1
    * - ripple
      - whole converter, codes at 8, ripple at mid and quarter scale
      - 0.33 us
-     - 5.9 min
+     - 8.5 min
      - 3
    * - powerdown
      - whole converter, codes at 8, 600 ns of power-down, input step, release
      - 0.95 us
-     - 8.5 min
+     - 12.2 min
      - 3
    * - powerdown_cal
      - whole converter, calibration with PD raised during its first pass, release
      - 0.80 us
-     - 13.3 min
+     - 17.3 min
      - 1
    * - converter
      - whole converter, calibration by the co-simulated sequencer, 106-clock ramp
      - 1.01 us
-     - 18.5 to 20 min
+     - 26 to 28 min
      - 3
    * - calibration
      - whole converter with mismatch, calibration, 8 probe windows of 12 levels
      - 1.04 us
-     - 21 min
+     - 27 to 28 min
      - 3 (3 samples)
+   * - slice (own configuration)
+     - the drawn slice extracted, with a bench ladder, bias and clock load
+     - 200 ns
+     - about 40 s
+     - 3, after DRC (about 100 s), LVS and extraction
 
-The converter and calibration benches run at about 18 to 20 minutes of CPU a simulated microsecond,
-and the benches that hold the codes at 8 and spend long stretches in power-down or at a fixed input
-run at 9 to 17. All stay well inside the architecture's 30 minutes a microsecond. The converter at
-ss_cold and ff_hot took about as long as at tt (60 minutes of CPU for the three corners run side by
-side).
+The converter and calibration benches run at about 26 to 28 minutes a simulated microsecond, inside
+the architecture's 30, and the benches that hold the codes at 8 run at 13 to 26. The drawn slice at
+P3 added about 40 % to each whole-converter run (converter 18.5 to 20 minutes before). With all seven
+interior slices extracted, the ripple bench at tt had not finished after its 15 minutes (5.9 minutes
+on the schematic), so only P3 is drawn in the converter, as the architecture allows. The converter
+at ss_cold and ff_hot took about as long as at tt.
 
 2. Where the time goes
 ======================
 
-The whole converter holds about 1,900 BSIM4 devices (837 in the comparators, 768 in the tap
-multiplexers) and 270 res_high_po resistors, and every kit device brings body and source-drain
+The whole converter holds about 1,900 BSIM4 devices on the schematic (837 in the comparators, 768
+in the tap multiplexers), and about 2,250 with P3 extracted finger by finger, and 270 res_high_po resistors, and every kit device brings body and source-drain
 resistor nodes. The first cut's converter bench simulated 1.82 us and took 151 minutes of CPU with
 ngspice's default solver, so it never finished inside CI. Three changes bring each run to about 20
 minutes.
@@ -109,12 +118,17 @@ bypass=1 was tried in the first cut and dropped, because it moved the gain loop'
 ===============
 
 CI runs every configuration in signoff/ whole, so every row at every corner of its rows, the
-planted faults and the unit tests. The whole-converter runs add up to about 220 minutes of CPU
+planted faults and the unit tests. The whole-converter runs add up to about 256 minutes of CPU
 (converter 3, calibration 3, ripple 3, powerdown 3, powerdown_cal 1, power 1), the comparator's 21
-runs to about 10 minutes and the rest to a few minutes. On 8 cores this is about 30 minutes of
-runs, and the longest single run, about 21 minutes, sets the tail.
+runs to about 29 minutes and the rest to a few minutes, about 290 minutes in all, or 36 minutes on
+8 cores. The sign-off tool started powerdown_cal, 17 minutes long, only after 33 minutes, when the
+longer runs had ended, and that run sets the tail. The slice's own configuration runs after the
+converter's and takes about 3 minutes.
 
-The whole `.ci/run` on a clean clone of this stage took 1,906 s (32 minutes) of wall time on 8
-cores: set-up, build and 94 unit tests in about a minute, and 1,869 s in the sign-off tool's spec
-check, with 8 s for the two planted faults. An earlier run of the same benches took 2,080 s. That is inside the architecture's 60 minutes and above
-its aim of 30.
+The first whole `.ci/run` on a clean clone of this stage took 3,166 s (53 minutes) of wall time on
+8 cores: set-up, build (the slice's GDS included) and 113 unit tests in about a minute, 2,991 s in
+the sign-off tool's spec check of the converter, and about 4 minutes for the slice's configuration
+(126 s of it in its bench). That is inside the architecture's 60 minutes and above its aim of 30.
+The run times in the table come from that run, in which the powerdown bench's runs simulated to
+their end and then failed on a probe that the next run corrected. The stage before, with every
+slice on the schematic, took 1,906 s.

@@ -7,10 +7,12 @@ interpolation by 4. After reset a calibration sequencer trims every preamp's ref
 binary search on its own comparator, and a voting encoder turns the thermometer code into binary.
 The macro powers down between bursts and keeps its trim codes.
 
-Every block exists as transistors on the schematic with estimated wire loads, and the logic runs in
-ngspice through d_cosim. No block is drawn yet. Four benches simulate the whole converter: converter
-(calibration and a full-scale ramp), ripple, powerdown and calibration (mismatch). CI runs each of
-them at every corner of its rows.
+Every block exists as transistors, and the logic runs in ngspice through d_cosim. The interior slice
+(preamp, tap select, input switch, interpolation string and four comparators) is drawn in Magic and
+extracted with capacitance only; P3, under the mid-scale code, simulates that extracted netlist in
+every bench of the whole converter, and the other blocks are schematics with estimated wire loads.
+Four benches simulate the whole converter: converter (calibration and a full-scale ramp), ripple,
+powerdown and calibration (mismatch). CI runs each of them at every corner of its rows.
 
 ## 1. Block diagram
 
@@ -27,55 +29,69 @@ them at every corner of its rows.
 
 ## 2. Results
 
-The table below gives each figure with the bench that made it and its corner. Every figure comes
-from the schematic with estimated wire loads, since no layout exists yet, and from one run of that
-bench through `signoff sim` or from the whole CI run (`.ci/run` on a clean clone) in this stage,
-which gave the same figures where both ran. Rows still unmet are listed in signoff/pending.
+The table below gives each figure with the bench that made it, its corner and its source: the
+schematic, the schematic with P3 as the extracted slice (capacitance only, "P3 drawn"), or the
+drawn slice alone. Every figure comes from the two CI runs (`.ci/run` on a clean clone) of this
+stage: the powerdown figures from the second, after a probe of that bench was corrected, and the
+others from the first, whose circuit and benches were otherwise the same. Rows still unmet are
+listed in signoff/pending.
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| largest code error on the ramp | 1 LSB max | 0.19 LSB | 0.19 LSB | 0.19 LSB | converter |
-| stored codes without mismatch | 8 (own row) | all 8 | all 8 | all 8 | converter |
-| calibration done after reset release | 100 clocks (plan) | 447 ns, 86 clocks | 449 ns | 447 ns | converter |
-| residual preamp offset, 3 samples | 6 mV max | 4.5, 4.5, 1.5 mV | | | calibration |
-| preamp offset before trim, 3 samples | reported | 4.5, 4.5, 6.3 mV | | | calibration |
-| ripple code shift, mid and quarter scale | 1 LSB max | 0 LSB | 0 LSB | 0 LSB | ripple |
-| first code within 1 LSB after power-down release | 150 ns max | 33.6 ns | 38.6 ns | 28.6 ns | powerdown |
-| power-down current, logic leakage included | 5 uA max at ff_hot | 0.17 uA | 0.11 uA | 17.4 uA, unmet | powerdown |
-| power-down current change over two 40 ns windows | 10 % max (own row) | 5.2 % | 9.2 % | 0.07 % | powerdown |
-| recovery after PD raised in the calibration | 150 ns max (own row) | 33.6 ns | | | powerdown_cal |
-| core powered until CAL_DONE, PD raised in the calibration | yes (own row) | yes | | | powerdown_cal |
-| gain loop phase margin | 45 deg min | 60.1 deg | 72.5 deg | 58.0 deg | gain_loop |
-| gain loop start-up, worse rail | 100 ns max | 78.3 ns | 73.1 ns | 67.5 ns | gain_loop |
-| settled preamp gain | 3.6 to 4.4 (own row) | 3.96 | 4.09 | 3.97 | gain_loop |
-| settled gain, 5 mismatch samples | 3.6 to 4.4 (own row) | | 3.81 to 4.15 | | gain_loop |
-| comparator offset, referred, sigma of 20 | 3 mV max | 1.64 mV | | | comparator |
-| trim step error at the decision | 0.5 mV max (own row) | 0.032 mV | 0.155 mV | 0.0099 mV | tap_select |
-| input switch resistance | 300 ohm max (own row) | 74.6 ohm | 185 ohm | 50.0 ohm | input_switch |
-| input switch delay change | 10 ps max (own row) | 4.8 ps | 8.4 ps | 3.2 ps | input_switch |
-| delay change, 10 switches on 50 ohm | 10 ps max (own row) | 101 ps, unmet | 210 ps, unmet | 39.6 ps, unmet | input_switch |
-| differential delay change, converter's input load | 10 ps max (own row) | 43 ps, unmet | 91 ps, unmet | 13.5 ps, unmet | input_switch |
-| power at 200 MS/s | 25 mW max | 11.2 mW | | | power |
-| transistor SNDR, 93.75 MHz, codes at 8 | reported | 29.0 dB | | | power |
-| transistor SNDR, 6.25 MHz, codes at 8 | reported | 32.4 dB | | | power |
-| logic bench failures | 0 | 0 | | | logic |
-| logic outputs unknown after reset | 0 | 0 | | | logic |
+| figure | limit | tt | ss_cold | ff_hot | bench | source |
+|---|---|---|---|---|---|---|
+| largest code error on the ramp | 1 LSB max | 0.19 LSB | 0.19 LSB | 0.19 LSB | converter | P3 drawn |
+| stored codes without mismatch | 8 (own row) | all 8 | all 8 | all 8 | converter | P3 drawn |
+| calibration done after reset release | 100 clocks (plan) | 447 ns, 86 clocks | 449 ns | 447 ns | converter | P3 drawn |
+| residual preamp offset, 3 samples | 6 mV max | 4.5, 4.5, 6.0 mV | | | calibration | P3 drawn |
+| preamp offset before trim, 3 samples | reported | 6.3, 4.8, 6.3 mV | | | calibration | P3 drawn |
+| ripple code shift, mid and quarter scale | 1 LSB max | 0 LSB | 0 LSB | 0 LSB | ripple | P3 drawn |
+| first code within 1 LSB after power-down release | 150 ns max | 33.6 ns | 43.6 ns | 33.6 ns | powerdown | P3 drawn |
+| power-down current, logic leakage included | 5 uA max at ff_hot | 0.12 uA | 0.12 uA | 3.34 uA | powerdown | P3 drawn |
+| power-down current change over two 40 ns windows | 10 % max (own row) | 8.5 % | 10.2 %, unmet | 1.9 % | powerdown | P3 drawn |
+| recovery after PD raised in the calibration | 150 ns max (own row) | 33.6 ns | | | powerdown_cal | P3 drawn |
+| core powered until CAL_DONE, PD raised in the calibration | yes (own row) | yes | | | powerdown_cal | P3 drawn |
+| gain loop phase margin | 45 deg min | 60.8 deg | 75.7 deg | 58.1 deg | gain_loop | schematic |
+| gain loop start-up, worse rail | 100 ns max | 76.0 ns | 69.6 ns | 66.9 ns | gain_loop | schematic |
+| settled preamp gain | 3.6 to 4.4 (own row) | 3.95 | 4.04 | 3.96 | gain_loop | schematic |
+| settled gain, 5 mismatch samples | 3.6 to 4.4 (own row) | | 3.78 to 4.10 | | gain_loop | schematic |
+| comparator offset, referred, sigma of 20 | 3 mV max | 0.92 mV | | | comparator | P3 drawn |
+| decision delay of P3's comparator at 1 mV | 2.5 ns max (own row) | 0.60 ns | 0.94 ns | 0.44 ns | slice | drawn slice |
+| trim step error at the decision | 0.5 mV max (own row) | 0.029 mV | 0.147 mV | 0.0094 mV | tap_select | schematic |
+| input switch resistance | 300 ohm max (own row) | 74.6 ohm | 185 ohm | 50.0 ohm | input_switch | schematic |
+| input switch delay change | 10 ps max (own row) | 4.8 ps | 8.4 ps | 3.2 ps | input_switch | schematic |
+| delay change, 10 switches on 50 ohm | 10 ps max (own row) | 101 ps, unmet | 210 ps, unmet | 39.6 ps, unmet | input_switch | schematic |
+| differential delay change, converter's input load | 10 ps max (own row) | 43 ps, unmet | 92 ps, unmet | 13.5 ps, unmet | input_switch | schematic |
+| power at 200 MS/s | 25 mW max | 11.3 mW | | | power | P3 drawn |
+| transistor SNDR, 93.75 MHz, codes at 8 | reported | 27.4 dB | | | power | P3 drawn |
+| transistor SNDR, 6.25 MHz, codes at 8 | reported | 31.6 dB | | | power | P3 drawn |
+| slice area | reported | 8,341 um2 | | | slice | drawn slice |
+| logic bench failures | 0 | 0 | | | logic | Icarus |
+| logic outputs unknown after reset | 0 | 0 | | | logic | Icarus |
 
-Rows marked "own row" are the project's own checks of the design review's cases. At ff_hot the
-power-down current is 14.6 uA of analog core and 2.8 uA of logic leakage from OpenSTA, and 10.6 uA of
-the core's part leaks through the off minimum-length pfets of the comparators' latches and buffers
-and of the input switch and tap select inverters, 3.1 uA through the clock driver. The calibration
-figures are those of the three fixed-seed samples of the CI run. The power bench converts a
-93.75 MHz and then a 6.25 MHz tone of 32 samples each with every preamp on the reset code 8, and its
-11.2 mW is 10.0 mW of analog core from ngspice and 1.15 mW of logic from OpenSTA at the run's
-thermometer toggle rate of 0.54. Both tones sample the same 32 phases of a sine, and a 32-sample
-record of an ideal 5-bit quantiser ranges from 29.7 to 34.5 dB with the phase, so the two SNDR
-figures differ by more than the converter's dynamic error alone.
+Rows marked "own row" are the project's own checks of the design review's cases. "P3 drawn" means
+the whole converter with P3 simulated as the extracted slice and every other block as a schematic;
+the other interior slices carry the extracted slice's wire capacitance lumped on their nets. At
+ff_hot the power-down current is 0.54 uA of analog core and 2.80 uA of logic leakage from OpenSTA,
+after every pfet_01v8 was given L 0.18 um. The calibration figures are those of the three
+fixed-seed samples of the CI run. In sample 3, P0 stores code 9 where its normal-mode offset of
+-1.8 mV asks for 8, so its residual is 6.0 mV, at the limit: the search saw its offset at least
+2.1 mV further out than normal operation does. The power bench converts a 93.75 MHz and then a
+6.25 MHz tone of 32 samples each with every preamp on the reset code 8, and its 11.3 mW is 10.1 mW
+of analog core from ngspice and 1.15 mW of logic from OpenSTA. Both tones sample the same 32 phases
+of a sine, and a 32-sample record of an ideal 5-bit quantiser ranges from 29.7 to 34.5 dB with the
+phase, so the two SNDR figures differ by more than the converter's dynamic error alone.
+
+The power-down current's change between its last two windows is 10.2 % at ss_cold in this run,
+over the 10 % of its own row, which the stage before met with 9.2 %. The CI run fails on that row.
+The current there is 0.12 uA, still falling as the floating preamp tail nodes charge.
+
+Outside CI, `make crossed` and `make mismatch` run the crossed corners and the calibration and gain
+loop mismatch at the other corners; their results are in Flash5 corner sweeps.
 
 ## 3. Use
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 (with d_cosim and vlnggen),
-xschem, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog, and the SKY130 kit under `PDK_ROOT`.
+xschem, Magic, KLayout's Python module, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog, and the
+SKY130 kit under `PDK_ROOT`.
 `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
@@ -87,9 +103,11 @@ the unit tests and `signoff run` on every configuration in signoff/.
 |---|---|---|
 | `make converter` | set-up, build, converter bench at tt | about 20 minutes |
 | `make ci` | set-up, build, unit tests, sign-off | see the simulation budget |
+| `make -j 2 crossed`, `make mismatch` | crossed corners, and mismatch beyond CI, tables in build/sweeps | about 130 and 140 minutes of CPU |
 
-`make converter CORNER=ss_cold` runs another corner. `make netlists`, `make cosim` and `make logic`
-build the xschem netlists, the co-simulation library and the synthesised logic into build/.
+`make converter CORNER=ss_cold` runs another corner. `make netlists`, `make cosim`, `make logic` and
+`make layout` build the xschem netlists, the co-simulation library, the synthesised logic and the
+slice's GDS into build/, and `make layout-plot` draws doc/slice_layout.png from that GDS.
 
 The Python scripts use numpy, which PyPI serves. scipy, which the specification names, is not
 imported by any script yet.
@@ -135,4 +153,5 @@ calibration runs again after release. PD after calibration keeps the codes.
 | flash5/ | Python measurement scripts of the benches |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | tests/ | unit tests, their cases, and planted faults |
-| doc/ | design notes, design review, simulation budget |
+| layout/ | Magic script of the interior slice and the script of its picture |
+| doc/ | design notes, design review, simulation budget, corner sweeps, the slice's picture |
