@@ -14,11 +14,11 @@ powerdown bench: supply currents in power-down and recovery after release
 * keeps the reset code 8 and PD reaches the core at once.  The input steps by
 * 8 LSB in power-down.
 *
-* Power-down lasts 600 ns.  At tt the VDDA current first falls with a time
-* constant near 40 ns, but then the preamp and comparator tail nodes keep
-* charging through their input devices in weak inversion and the current
-* falls roughly as 1/t.  Two successive 40 ns windows agree within 10 % only
-* after about 500 ns.
+* Power-down lasts 800 ns.  At tt the VDDA current first falls with a time
+* constant near 40 ns, but then the floating preamp tail nodes keep charging
+* through their input devices in weak inversion and the current falls
+* roughly as 1/t.  After 600 ns the last two 40 ns windows still differed by
+* 10.2 % at ss_cold; 1/t from there gives about 7 % after 800 ns.
 
 .param vdd       = 1.8
 .param vcm       = 1.0
@@ -26,9 +26,9 @@ powerdown bench: supply currents in power-down and recovery after release
 .param t_reset   = 38.5n
 .param t_pd      = 147.5n
 .param t_step    = 162.5n
-.param t_release = 747.5n
+.param t_release = 947.5n
 .param t_window  = 40n
-.param t_stop    = 947.5n
+.param t_stop    = 1147.5n
 .param t_trims   = {t_pd}
 .param c_meter   = 1p
 .csparam t_pd      = {t_pd}

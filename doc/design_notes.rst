@@ -113,8 +113,9 @@ The powerdown bench at tt (``signoff sim signoff/flash.toml powerdown --corner t
 saved VTAIL, P3's tail and its outputs. With P3 now the extracted slice, whose inner nets carry
 flattened names, the bench saves P2's tail and outputs in their place. PD rises at 147.5 ns and VTAIL falls from 0.723 V to 3 mV
 within 2.5 ns. The outputs rise to VDDA within 10 ns. P3's tail node, left floating with the tail
-device off, climbs from 0.58 V to 0.81 V over the 600 ns of power-down as it charges through the
-input devices in weak inversion, and this is the slow part of the supply current's decay. After the
+device off, climbs from 0.58 V to 0.81 V over the 600 ns of power-down that the bench then held,
+as it charges through the input devices in weak inversion, and this is the slow part of the supply
+current's decay (the bench now holds power-down for 800 ns, see the failure table). After the
 release at 747.5 ns the comparator clock restarts before the gain loop has brought VTAIL up, and the
 comparators' kickback lifts both outputs of the unbiased preamp to 1.97 V, 0.17 V above VDDA, for
 about 10 ns. VTAIL reaches 0.71 V 22 ns after the release and stays within 5 mV of its final value
@@ -299,10 +300,13 @@ Each failure met so far is listed with its cause and its fix.
    * - Power-down current still changing by 10.2 % between its last two 40 ns windows at ss_cold
        (own row, 10 %; 9.2 % in the stage before), in the CI run of the drawn slice
      - the floating preamp tail nodes charge through their input pairs for longer than the 600 ns
-       of power-down, as read at tt in the stage before; what moved the figure from 9.2 % was not
-       traced
-     - open: the CI run fails on this row; a preamp tail that does not float in power-down, or a
-       longer power-down in the bench, is to be tried
+       of power-down: P2's tail climbs from 0.52 V to 0.75 V at ss_cold, and the slices' current
+       (0.094 uA of the 0.117 uA) still falls by 8 to 10 % a window, about as 1/t. What moved the
+       figure from 9.2 % was not traced
+     - power-down held for 800 ns in the bench: 5.5 / 5.9 / 1.1 % at tt / ss_cold / ff_hot, current
+       0.085 / 0.083 / 3.30 uA, recovery 33.6 / 43.6 / 33.6 ns (``signoff sim signoff/flash.toml
+       powerdown --corner tt,ss_cold,ff_hot``, P3 drawn). A pull-up that holds each tail at VDDA in
+       power-down would settle it at once but needs an inverted PD through every slice; not done
 
 5. Input skew attempts
 ======================

@@ -59,9 +59,9 @@ schematic has 239.
      - 8.5 min
      - 3
    * - powerdown
-     - whole converter, codes at 8, 600 ns of power-down, input step, release
-     - 0.95 us
-     - 12.2 min
+     - whole converter, codes at 8, 800 ns of power-down, input step, release
+     - 1.15 us
+     - 14 min (wall, three corners side by side, outside CI)
      - 3
    * - powerdown_cal
      - whole converter, calibration with PD raised during its first pass, release

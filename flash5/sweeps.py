@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveforms import NUMBER, BenchError
+from .waveforms import NUMBER, BenchError, printed_pairs
 
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 HEADER = ("bench", "corner", "sample", "figure", "value", "limit", "result")
@@ -101,10 +101,8 @@ def printed_values(place):
     for path in (log, place / "post.log"):
         if not path.is_file():
             continue
-        for line in path.read_text(errors="replace").splitlines():
-            match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
-            if match:
-                found.setdefault(match[1].lower(), []).append(float(match[2]))
+        for name, value in printed_pairs(path):
+            found.setdefault(name, []).append(value)
     return found
 
 

@@ -43,6 +43,14 @@ def read_table(path, names):
     return table
 
 
+def printed_pairs(path):
+    """The (name, number) pairs of the 'name = number' lines of a file, in file order, names in lower case."""
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
+        if match:
+            yield match[1].lower(), float(match[2])
+
+
 def read_values(path, names=None):
     """The 'name = number' lines of an ngspice log or print file, as {name: float}.
 
@@ -50,11 +58,7 @@ def read_values(path, names=None):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
-        if match:
-            found[match[1].lower()] = float(match[2])
+    found = dict(printed_pairs(path))
     for name in names or ():
         if name.lower() not in found or not math.isfinite(found[name.lower()]):
             raise BenchError(f"{path} gives no value for {name}")
