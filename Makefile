@@ -4,6 +4,8 @@
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 CELLS    := ladder tap_select input_switch preamp interp_string half_string \
@@ -104,6 +106,19 @@ $(SLICE_GDS): layout/slice.tcl
 layout-plot: $(SLICE_GDS)
 	$(PYTHON_EXE) layout/plot_slice.py $(SLICE_GDS) doc/slice_layout.png
 
+# ------------------------------------------------------------------------------
+# Logic flow: OpenROAD on sky130hd, one core unless FLOW_CORES is set
+# ------------------------------------------------------------------------------
+
+.PHONY: flow plots
+
+flow:
+	flow/run_flow.sh $(BUILD)/flow
+
+# Datasheet curves from the runs of the last sign-off
+plots:
+	$(PYTHON) -m flash5.plots $(BUILD)/signoff/flash/spec doc
+
 # ==============================================================================
 # Set-up, tests and sign-off
 # ==============================================================================
@@ -122,9 +137,10 @@ ci: setup check
 # installed here.
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem magic verilator yosys sta iverilog signoff; do \
+	@for tool in ngspice xschem magic verilator yosys sta openroad iverilog signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	@test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME names no OpenROAD flow"; exit 1; }
 
 build: netlists cosim logic layout
 

@@ -108,6 +108,7 @@ alter cbreakn 1e-18
 save vtail xloop.replica_p xloop.replica_n t72 t56 vsupply#branch varray#branch
 tran 0.1n 800n
 let gain_replica = (v(xloop.replica_p) - v(xloop.replica_n)) / (v(t72) - v(t56))
+wrdata startup.txt gain_replica v(vtail)
 meas tran gain_high find gain_replica at=295n
 meas tran gain_low find gain_replica at=795n
 let error_high = abs(gain_replica / gain_high - 1) * (time lt 295n)

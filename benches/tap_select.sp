@@ -14,13 +14,13 @@ tap_select bench: trim step settling into the preamp before the decision
 * ------------------------------------------------------------------------------
 * A trim bit takes three clocks.  The code is written at a clock edge at 1 ns
 * and decided by the comparator two edges later, 10 ns on.  The select lines
-* move after the logic's clock-to-output and decoder delay from OpenSTA before
-* layout (ss 2.6 ns, tt 1.1 ns, ff 0.7 ns), picked here by the corner's supply.
+* move after the routed logic's latest clock-to-output delay from OpenSTA
+* (ss 3.7 ns, tt 1.7 ns, ff 1.1 ns), picked here by the corner's supply.
 
 .param vdd      = 1.8
 .param t_write  = 1n
 .param t_decide = {t_write + 10n}
-.param t_logic  = {vdd < 1.7 ? 2.6n : (vdd > 1.9 ? 0.7n : 1.1n)}
+.param t_logic  = {vdd < 1.7 ? 3.7n : (vdd > 1.9 ? 1.1n : 1.7n)}
 .param t_select = {t_write + t_logic}
 
 * ------------------------------------------------------------------------------

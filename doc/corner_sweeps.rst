@@ -57,8 +57,9 @@ tolerances. The typical corner takes the _nom and res_typical__cap_typical files
 
 Three bench models follow the supply or the process name alone, not the whole corner. The logic's
 output delay in the co-simulation and the select delay of the tap_select bench are chosen by the
-supply (2.6 ns below 1.7 V, 0.7 ns above 1.9 V, 1.1 ns between), so ss_cold_1v98 runs with the fast
-logic's delay and ff_hot_1v62 with the slow one. The powerdown bench takes the logic's leakage from
+supply (3.7 ns below 1.7 V, 1.1 ns above 1.9 V, 1.7 ns between, from the routed logic; the sweeps
+below ran with the earlier 2.6, 0.7 and 1.1 ns of the logic before layout), so ss_cold_1v98 runs
+with the fast logic's delay and ff_hot_1v62 with the slow one. The powerdown bench takes the logic's leakage from
 the Liberty of the process (ff_100C_1v95 for ff, ss_n40C_1v60 for ss), whatever the supply.
 
 2. Commands

@@ -75,8 +75,18 @@ clocks after reset release. The core's power-down (CORE_PD) comes from the logic
 from reset until the start request has passed its synchroniser and through a whole calibration. A
 four-stage wake chain, which outlasts the start synchroniser by one clock, keeps the OR that makes
 CORE_PD from seeing two inputs change at one edge. OpenSTA gave their clock-to-output delay on the
-first cut's netlist as 0.9 to 1.1 ns at tt, 2.2 to 2.6 ns at ss_n40C_1v60 and 0.6 to 0.7 ns at ff_100C_1v95 before layout.
-The co-simulation applies 1.1, 2.6 and 0.7 ns at the three locked corners.
+first cut's netlist as 0.9 to 1.1 ns at tt, 2.2 to 2.6 ns at ss_n40C_1v60 and 0.6 to 0.7 ns at
+ff_100C_1v95 before layout.
+
+The logic goes through the kit's stock OpenROAD flow (flow/run_flow.sh, configuration and constraints
+in flow/openroad/) at the slow corner ss_n40C_1v60, which is 1.5 ns slower than ss_100C_1v60 on the
+worst path at 1.60 V, and the fast corner ff_n40C_1v95. Each Liberty is then timed alone on the
+routed netlist and its parasitics, because the flow's own report loads both corners in one session
+and moves the fast corner's hold slack from 0.157 to 0.149 ns. After layout the outputs come 1.77 to
+3.66 ns after CLKL at ss_n40C_1v60, 0.87 to 1.71 ns at tt and 0.58 to 1.12 ns at ff_n40C_1v95, so the
+co-simulation and the tap_select bench now apply 3.7, 1.7 and 1.1 ns at the three locked corners. The
+trim step then leaves 0.041, 0.243 and 0.012 mV at the decision (``signoff sim signoff/flash.toml
+tap_select --corner tt,ss_cold,ff_hot``, schematic).
 
 2. Departures from the plan
 ===========================
@@ -297,6 +307,25 @@ Each failure met so far is listed with its cause and its fix.
        where full steering needs it, so the clamp sat in the loop
      - 5 kohm level shift and a standard-Vt MCLAMP: 43.8 dB, and 35 to 50 dB with start-up of
        83 ns at most over five samples (Flash5 corner sweeps, sections 4 and 5)
+   * - Core DC sweep of the agreement bench ran past 10 minutes
+     - ngspice in the sign-off runs' HSPICE mode solves every .dc point from a cold start, and the
+       gain loop and the idle comparators need gmin stepping there
+     - a transient ramp up and down at 0.25 mV/ns with the clock held low, the mean of the rising
+       and falling crossings: 69 s of CPU
+   * - Model block decks three times slower than planned
+     - the same cold start at every DC sweep point and AC analysis
+     - each deck first solves its own operating point and seeds the real run with it (.nodeset),
+       at reltol 1e-5 in the preamp sweep so that the seeded solution is not left 0.5 mV off
+   * - Model bench failed at ff_hot, sample 3: a comparator's decisions turned both ways over
+       1.2 mV of its fine staircase
+     - the simulator's tolerance at reltol 1e-3, as in the comparator bench at ff, 85 C, 1.62 V
+     - the fine staircase runs at reltol 1e-4: all three ff_hot samples read
+   * - The co-simulation's output delays (2.6 / 1.1 / 0.7 ns) could not be met by the routed logic
+     - at ss_n40C_1v60 the clock tree (0.93 ns) and a set flip-flop's clock-to-output (1.56 ns)
+       already take 2.5 ns; the first flow run failed detailed placement at 84 % utilisation after
+       the resizer upsized everything to chase the budget
+     - a 4.0 ns output budget in the flow, 3.7 / 1.7 / 1.1 ns in the co-simulation and the
+       tap_select bench, 30 % utilisation and buf_4 port buffers
    * - Power-down current still changing by 10.2 % between its last two 40 ns windows at ss_cold
        (own row, 10 %; 9.2 % in the stage before), in the CI run of the drawn slice
      - the floating preamp tail nodes charge through their input pairs for longer than the 600 ns
@@ -308,7 +337,32 @@ Each failure met so far is listed with its cause and its fix.
        powerdown --corner tt,ss_cold,ff_hot``, P3 drawn). A pull-up that holds each tail at VDDA in
        power-down would settle it at once but needs an inverted PD through every slice; not done
 
-5. Input skew attempts
+5. Model
+========
+
+The model (flash5/model.py) is written in the converter's own terms: ladder node voltages, each
+element's DC transfer curve scaled by its gain at zero input, a matrix of DC gains and one of delays
+from every element's input to every comparator's input, each comparator's own offset, the input
+switch's delay against the input level, and noise at each comparator input. A comparator n sees
+the sum over elements m of G(n, m) times element m's curve at its input, which is the input less the
+element's reference at its code, and it decides 1 when that exceeds its own offset plus noise. In
+calibration every element sits at its calibration input, and the model runs the sequencer's search
+with noise. For a tone, comparator n sees element m's input late by the switch's delay at the
+present level plus D(n, m).
+
+The block runs that fill these parameters are those of the Flash5 datasheet, section 6. At tt without
+mismatch the model puts T1 and T31 0.16 LSB inside their ideal levels, of which LSB/16 is the dummies'
+placement and the rest the end strings' error, and the core's slow ramp with the extracted P3 reads
+0.16 LSB at both ends as well. The comparators' own offset at their inputs is 4.3 to 5.9 mV sigma over
+the samples of the model bench, 1.1 to 1.5 mV referred through the gain of about 4, against 3.7 mV
+implied by the comparator bench's 0.92 mV; the gap was not traced. The string resistors' thermal noise
+at the taps, about 0.3 mV per side, is in neither noise figure.
+
+A planted fault (tests/faults/string_equal_thevenin.patch) sets the direct taps' delay-matching
+resistors back to the 16.5 kohm of equal Thevenin resistance. The model's array part alone, without
+noise or comparator offsets, then reads 27.2 dB at tt against 31.6 dB.
+
+6. Input skew attempts
 ======================
 
 Three changes of the input network were simulated with the input_switch bench (``signoff sim

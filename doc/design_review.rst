@@ -8,8 +8,7 @@ Flash5 design review
 The plan was reviewed before any circuit was designed, and again later by reading the plan and the
 specification. The first review's findings are numbered 1 to 12 and the second review's cases S1 to
 S4. The review of the first cut added findings 13 to 17. The table below gives, for each, the failing
-case, its severity, the fix or the reason for none, and the run that covers it. A run named "stage 2"
-or "stage 3" is not built yet, and its row stands in signoff/pending.
+case, its severity, the fix or the reason for none, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -34,18 +33,22 @@ or "stage 3" is not built yet, and its row stands in signoff/pending.
      - serious
      - strings of 22 R_L, dummy taps movable by whole segments
      - calibration bench prints P0 and P7 apart (residual_p0_mv, residual_p7_mv); converter ramp
-       over T1 to T31; end error in the model at stage 3
+       over T1 to T31; the model carries the end dummies, and the agreement bench compares its T1
+       to T31 with the core's slow ramp
    * - 3
      - With strong averaging a one-at-a-time search diverges in two passes.
      - serious
      - strings of 22 R_L, no parallel averaging resistor
-     - converter bench at tt stores code 8 for every preamp (nominal_codes); model at stage 3
+     - converter bench at tt stores code 8 for every preamp (nominal_codes); the model stores code 8
+       everywhere without offsets (unit test), and the model bench counts stored codes unlike those
+       of a sweep of every tap
    * - 4
      - The string's RC delay makes interpolated taps lag the direct ones, about 25 dB SNDR near
        Nyquist.
      - serious
      - series resistors set for equal delay at every comparator input
-     - power bench prints the transistor SNDR at tt (sndr_db); model at stage 3
+     - power bench prints the transistor SNDR at tt (sndr_db); model bench with each tap's delay
+       (sndr) at every corner; planted fault string_equal_thevenin
    * - 5
      - A trim step must settle to 0.5 mV before the decision, with mid-rail gates at ss_cold.
      - serious
@@ -84,7 +87,7 @@ or "stage 3" is not built yet, and its row stands in signoff/pending.
      - A DNL budget of 0.12 LSB fails 270 DNL values more often than not.
      - moderate
      - DNL sigma of 0.08 LSB, mainly from a 1.5 mV referred comparator offset
-     - comparator bench (comparator_offset); model dnl row at stage 3
+     - comparator bench (comparator_offset); model bench (dnl) at every corner, three samples
    * - 12
      - The series input switch at ss_cold changes its resistance with the signal and moves the
        sampling instant.
@@ -116,7 +119,7 @@ or "stage 3" is not built yet, and its row stands in signoff/pending.
      - serious
      - THERM changes 0.55 ns or more after CLKL at tt (clock driver 246 ps to CLKC against 71 ps to
        CLKL, comparator 378 ps with 100 mV); these become the flow's input delays
-     - flow bench (hold_slack) at stage 3
+     - flow bench (hold_slack), THERM input delay of 0.25 ns minimum
 
    * - 13
      - The converter bench of 1.82 us took 151 minutes of CPU and never finished in CI.
@@ -160,7 +163,7 @@ delay by 210 ps over 0.75 to 1.25 V (101 ps at tt), and with both inputs driven 
 the differential delay still changes by 91 ps (43 ps at tt, 13.5 ps at ff_hot) against 10 ps. Each
 switch's input capacitance rises from 0.51 pF at 0.75 V to 1.04 pF at 1.25 V at ss_cold, so the sum
 over the two sides peaks at zero input, and this even part does not cancel. Three recorded attempts
-(Flash5 design notes, section 5) reached 17.6 and 12.9 ps at ss_cold at best with a working
+(Flash5 design notes, section 6) reached 17.6 and 12.9 ps at ss_cold at best with a working
 calibration. The transistor SNDR of the power bench is 29.0 dB at 93.75 MHz against 32.4 dB at
 6.25 MHz at tt.
 

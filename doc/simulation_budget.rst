@@ -48,6 +48,22 @@ schematic has 239.
      - 610 ns
      - 82 s (27 s on the schematic)
      - 21 (20 samples)
+   * - flow
+     - flash_logic through the OpenROAD flow, then OpenSTA at five Liberties
+     - none
+     - about 4.5 min
+     - 1
+   * - agreement
+     - whole converter core with P3 extracted, clock held low, ramp up and down
+     - 4.4 us
+     - 69 s
+     - 1
+   * - model
+     - five block decks (preamps, network, 31 comparators twice, input switches, .noise), then the
+       model's calibration, 4,096-sample tone and ramp
+     - 255 ns and 95 ns, DC, AC, noise
+     - about 4 to 5 min
+     - 9 (3 samples at each corner), and 9 for the planted fault
    * - power
      - whole converter, 93.75 MHz and 6.25 MHz tones, codes at 8
      - 0.48 us

@@ -4,11 +4,11 @@
 
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from . import report
+from .tools import run_logged
 from .waveforms import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,18 +40,6 @@ def tally(text):
     return found
 
 
-def _run(command, log, seconds, folder):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        log.write_text(f"{command[0]} stopped after {seconds} s\n")
-        raise BenchError(f"{command[0]} did not finish within {seconds} s") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{command[0]} failed with status {done.returncode}, see {log}")
-    return done.stdout
-
-
 def figures(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,12 +53,12 @@ def figures(folder):
     # A failed compile must not leave an older image to run
     image = folder / f"{TOP}.vvp"
     image.unlink(missing_ok=True)
-    _run(["iverilog", "-g2012", "-s", TOP, "-o", str(image), str(BENCH), *map(str, SOURCES)],
-         folder / "iverilog.log", COMPILE_SECONDS, folder)
+    run_logged(["iverilog", "-g2012", "-s", TOP, "-o", str(image), str(BENCH), *map(str, SOURCES)],
+               folder, folder / "iverilog.log", COMPILE_SECONDS)
     if not image.is_file():
         raise BenchError(f"iverilog wrote no {image.name}")
 
-    output = _run(["vvp", "-n", str(image)], folder / f"{TOP}.log", RUN_SECONDS, folder)
+    output = run_logged(["vvp", "-n", str(image)], folder, folder / f"{TOP}.log", RUN_SECONDS)
     return tally(output)
 
 

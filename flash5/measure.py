@@ -11,8 +11,8 @@ LSB_V = 0.03125
 TRIM_STEP_V = 2 * LSB_V / 8
 CLOCK_PERIOD = 5e-9
 OUTPUT_LATENCY = 2
-# Codes are read late in the cycle, after the logic's slowest output delay
-OUTPUT_READ_DELAY = 4e-9
+# Codes are read late in the cycle, after the logic's slowest output delay of 3.7 ns
+OUTPUT_READ_DELAY = 4.5e-9
 INPUT_READ_DELAY = 0.1e-9
 CODE_BITS = ["code4", "code3", "code2", "code1", "code0"]
 

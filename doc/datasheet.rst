@@ -1,0 +1,407 @@
+==============================================================================
+Flash5 datasheet
+==============================================================================
+
+1. Description
+==============
+
+Flash5 is a 5-bit, 200 MS/s flash ADC macro on SKY130 for the receive equaliser of an optical-link
+chip. It converts a 1.0 Vpp differential input around 1.0 V, so 1 LSB is 31.25 mV, from a 1.8 V
+supply (1.62 to 1.98 V, 0 to 85 C). Eight 4-input preamps, each on its own trimmed pair of ladder
+taps, drive 31 StrongARM comparators through resistive interpolation by 4, with a dummy preamp at
+each end of the array. A replica preamp in a feedback loop sets the tail bias of every preamp, so the
+preamp gain is 4, a ratio of ladder taps, at every corner.
+
+After reset the logic calibrates each preamp's reference by a binary search on its own comparator and
+keeps the codes through power-down. The encoder votes the thermometer code three bits at a time and
+puts out binary code two clock cycles after the sample.
+
+Every block is a transistor circuit of the kit. The interior slice (input switch, tap select,
+preamp, interpolation string and four comparators) is drawn in Magic and extracted with capacitance
+only. In the whole-converter runs below, P3 is that extracted slice and every other block is a
+schematic with estimated wire loads ("P3 drawn"). The long records, spectrum and DNL, come from the
+Python model (section 6), whose parameters are simulated from the blocks at the same corner and
+mismatch sample.
+
+2. Pins
+=======
+
+The macro has these pins. Supplies are VDDA and VSSA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - pin
+     - direction
+     - function
+   * - VINP, VINN
+     - in
+     - differential input, 0.75 to 1.25 V each, 1.0 V common mode
+   * - VREFH, VREFL
+     - in
+     - ladder ends, 1.25 V and 0.75 V
+   * - IBIAS
+     - in
+     - 20 uA bias current, opened in power-down
+   * - CLK
+     - in
+     - sampling clock, 200 MHz, rising edge samples
+   * - PD
+     - in
+     - power-down, high active
+   * - RST_N
+     - in
+     - reset of the logic, low active
+   * - CAL_START
+     - in
+     - a rising edge starts a calibration; high at reset release counts as one
+   * - CODE[4:0]
+     - out
+     - binary output code, 0 to 31
+   * - CAL_DONE
+     - out
+     - high once a calibration has finished
+   * - TRIM[31:0]
+     - out
+     - stored trim codes, 4 bits a preamp, P0 in bits 3 to 0
+
+3. Operation
+============
+
+3.1 Conversion
+--------------
+
+The comparators decide at rising CLK edge k. The logic votes and registers the thermometer code at
+edge k+1 and puts the binary code out at edge k+2, after its clock-to-output delay (section 7). The
+latency is two clock cycles. Threshold Tn (n = 1 to 31) lies at (n - 16) LSB, and CODE counts the
+thresholds below the input.
+
+3.2 Calibration
+---------------
+
+A calibration runs after reset release when CAL_START is high, or on its rising edge later. In
+calibration mode each preamp's input is tied to ladder taps one segment (LSB/8) above its reference at
+code 8, and the sequencer keeps, from the most significant bit down, the largest code for which the
+preamp's own comparator still reads 1. The even preamps are searched together and then the odd ones,
+and the whole search runs twice, because the strings couple neighbouring preamps. The phases take the
+clock cycles below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - phase
+     - cycles
+     - note
+   * - start request, its synchroniser and the sequencer's start
+     - 6
+     -
+   * - bias wait
+     - 24
+     - gain loop and ladder settle
+   * - calibration inputs settle
+     - 8
+     - CAL high
+   * - search, 2 passes x 2 groups x 4 bits x 3 cycles
+     - 48
+     - a trial code written at edge k is decided at edge k+2 and read at k+3
+   * - total from reset release to CAL_DONE
+     - 86
+     - 447 ns at tt (converter bench)
+
+One code step moves a preamp's differential reference by LSB/4, and the 16 codes span -2 to +1.75 LSB
+around code 8. Reset during a calibration aborts it, and the calibration runs again after release.
+
+3.3 Power-down
+--------------
+
+PD turns off the preamp tails and the gain loop, gates the comparator and logic clocks, opens the
+ladder at both ends and opens IBIAS. The trim registers keep their codes, and no calibration runs on
+release. PD raised during a calibration, or high at reset release, takes effect when the calibration
+has finished. The first code after release is within 1 LSB after at most 44 ns.
+
+4. Conditions
+=============
+
+Every figure below was simulated with the bench conditions of this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - condition
+   * - corners
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 85 C); resistors and
+       capacitors at their typical values
+   * - VDDA
+     - from the corner's supply through 1 ohm
+   * - VINP, VINN
+     - each from a 50 ohm source
+   * - VREFH, VREFL
+     - 1.25 V and 0.75 V, each from 10 ohm
+   * - IBIAS
+     - 20 uA, 1 Mohm output resistance, saturating near 1.8 V
+   * - CLK
+     - 0 to VDDA, 100 ps edges, from 50 ohm
+   * - mismatch
+     - the kit's device mismatch, fixed seeds, sample numbers as given
+
+5. Characteristics
+==================
+
+The table gives each figure with its limit, the bench that made it and its source. "P3 drawn" is the
+whole converter with P3 as the extracted slice, "schematic" a block bench on schematics, "model" the
+Python model on block parameters simulated at that corner and sample. The transistor figures come from
+the CI run of the stage before this one (``.ci/run`` on a clean clone of the commit that lengthened
+the power-down bench), the model, agreement and flow figures from the runs named in sections 6 and 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 11 11 11 10 7
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+     - source
+   * - largest code error, full-scale ramp over 100 clocks after calibration
+     - 1 LSB max
+     - 0.19 LSB
+     - 0.19 LSB
+     - 0.19 LSB
+     - converter
+     - P3 drawn
+   * - stored codes without mismatch
+     - all 8
+     - all 8
+     - all 8
+     - all 8
+     - converter
+     - P3 drawn
+   * - residual preamp offset after calibration, 3 samples
+     - 6 mV max
+     - 4.5, 4.5, 6.0 mV
+     -
+     -
+     - calibration
+     - P3 drawn
+   * - preamp offset before trim, 3 samples
+     - reported
+     - 6.3, 4.8, 6.3 mV
+     -
+     -
+     - calibration
+     - P3 drawn
+   * - code shift under 50 mVpp, 20 MHz ripple on VDDA, mid and quarter scale
+     - 1 LSB max
+     - 0
+     - 0
+     - 0
+     - ripple
+     - P3 drawn
+   * - first code within 1 LSB after power-down release
+     - 150 ns max
+     - 33.6 ns
+     - 43.6 ns
+     - 33.6 ns
+     - powerdown
+     - P3 drawn
+   * - power-down current, every pin, logic leakage included
+     - 5 uA max at ff_hot
+     - 0.085 uA
+     - 0.083 uA
+     - 3.30 uA
+     - powerdown
+     - P3 drawn
+   * - power at 200 MS/s, analog core and logic
+     - 25 mW max
+     - 11.3 mW
+     -
+     -
+     - power
+     - P3 drawn
+   * - comparator offset referred through the preamp gain, sigma of 20 samples
+     - 3 mV max
+     - 0.92 mV
+     -
+     -
+     - comparator
+     - P3 drawn
+   * - gain loop phase margin
+     - 45 deg min
+     - 60.8 deg
+     - 75.7 deg
+     - 58.1 deg
+     - gain_loop
+     - schematic
+   * - gain loop start-up from either rail
+     - 100 ns max
+     - 76.0 ns
+     - 69.6 ns
+     - 66.9 ns
+     - gain_loop
+     - schematic
+   * - SNDR after calibration, 99.56 MHz, 3 samples
+     - 28 dB min
+     - 31.24 to 31.45 dB
+     - 30.79 to 31.15 dB
+     - 31.37 to 31.47 dB
+     - model
+     - model
+   * - largest DNL after calibration, 3 samples
+     - 0.5 LSB max
+     - 0.21 to 0.27 LSB
+     - 0.19 to 0.26 LSB
+     - 0.20 to 0.26 LSB
+     - model
+     - model
+   * - model transition levels against the core's DC sweep, P3's comparators
+     - 0.25 LSB max
+     - 0.045 LSB
+     -
+     -
+     - agreement
+     - extracted P3
+   * - decision delay of P3's comparator at 1 mV
+     - 2.5 ns max
+     - 0.60 ns
+     - 0.94 ns
+     - 0.44 ns
+     - slice
+     - extracted
+   * - slice area
+     - reported
+     - 8,341 um2
+     -
+     -
+     - slice
+     - drawn
+
+The stretch goals are met by the model's SNDR (29.5 dB) and missed by the power-down current (1 uA):
+at ff_hot 2.80 uA of the 3.30 uA is the logic's leakage from OpenSTA at ff_100C_1v95.
+
+6. Model
+========
+
+The model (flash5/model.py) holds the ladder's node voltages, each preamp's DC transfer curve with its
+own offset, the gains and delays from every preamp's input to every comparator's input through the
+averaging and interpolation strings and the end dummies, each comparator's own offset, the input
+switch's delay across the input range, and a noise figure at each comparator input. The model bench
+simulates all of them at the run's corner and mismatch sample in five short block runs: the ladder,
+bias, gain loop and ten unloaded preamps swept from -0.3 to +0.3 V; the preamps joined by the strings
+to the 31 comparators, each preamp biased at its own zero crossing, for DC gain and the delay at
+100 MHz; 31 separately drawn comparators clocked by the clock driver behind their taps' Thevenin
+resistance, read by a coarse and then a 0.25 mV staircase; the input switches with the converter's
+input load at nine levels; and .noise for the preamp and the comparator.
+
+Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The preamp's figure is its output noise density between its neighbours, integrated to
+100 GHz and divided by its gain (0.29 mV rms at tt). The comparator's figure is the input pair's
+thermal density from .noise with its drains held at half the supply, scaled to the pair's
+transconductance while it integrates and taken over 1/(2T) of the integration time T of about 60 ps
+(0.68 to 0.81 mV rms at tt). At each comparator input the two are summed through the network, 1.3 to
+1.4 mV rms at tt, about 0.012 LSB referred to the input.
+
+The model runs the sequencer's own search on its comparators, with noise, and stores the codes. It
+then tries each preamp's 16 codes in normal mode with the other codes held and picks the one that puts
+its own comparator's transition nearest the ideal threshold; in all nine runs at tt, ss_cold and
+ff_hot (three samples each) the stored codes equal those picked codes. SNDR is taken from 4,096
+samples of a 0.49 V tone of 2,039 cycles (99.56 MHz), each comparator seeing the input late by the
+input switch's delay at the present level and its own path delays. DNL is taken from a static ramp
+through the encoder.
+
+The model, SNDR and DNL figures of section 5 come from ``signoff sim signoff/flash.toml model --corner
+tt,ss_cold,ff_hot --samples 3``. The agreement bench compares the model's transition levels at code 8,
+without the comparators' own offsets, against a slow ramp through the whole core with P3 extracted and
+the comparators held in reset: the mean of the rising and falling zero crossings at each comparator's
+input. P3's four comparators agree within 0.045 LSB, and all 31 within 0.045 LSB
+(``signoff sim signoff/flash.toml agreement --corner tt``).
+
+7. Logic
+========
+
+The logic (flash_logic) goes through the kit's stock OpenROAD flow on sky130hd by flow/run_flow.sh,
+with a 5 ns clock, a 5 % derate on cell and net delays, THERM input delays of 0.25 to 1.50 ns after
+CLKL and a 4.0 ns output budget. Each Liberty is then timed alone on the routed netlist and its
+parasitics. The table gives the worst slacks and the outputs' clock-to-output delays from
+``flow/run_flow.sh build/flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Liberty
+     - setup slack
+     - hold slack
+     - clock-to-output
+   * - ss_n40C_1v60 (slow corner)
+     - 0.341 ns
+     - 0.208 ns
+     - 1.77 to 3.66 ns
+   * - ss_100C_1v60
+     - 0.357 ns
+     - 0.342 ns
+     - 1.60 to 3.31 ns
+   * - tt_025C_1v80
+     - 2.08 ns
+     - 0.215 ns
+     - 0.87 to 1.71 ns
+   * - ff_n40C_1v95 (fast corner)
+     - 2.61 ns
+     - 0.157 ns
+     - 0.58 to 1.12 ns
+   * - ff_100C_1v95
+     - 2.58 ns
+     - 0.182 ns
+     - 0.60 to 1.15 ns
+
+Detailed routing leaves no violation (no DRC marker, no antenna net). The block holds 822 cells on a
+129.6 um square die. The co-simulated logic puts its outputs out 3.7, 1.7 and 1.1 ns after the clock
+at the slow, typical and fast corner, the latest clock-to-output delays above.
+
+8. Layout
+=========
+
+The interior slice is 105.5 x 79.1 um. Its preamp and comparator input pairs are common-centroid
+(ABBA) with dummies at the ends, and the taps, select lines and calibration levels enter on the west
+edge. It is free of DRC errors and matches its schematic in LVS.
+
+.. image:: slice_layout.png
+
+9. Curves
+=========
+
+The full-scale ramp after calibration at tt, from the converter bench (P3 drawn):
+
+.. image:: ramp_codes.png
+
+The residual offset of each preamp after calibration in the three mismatch samples at tt, from the
+calibration bench (P3 drawn):
+
+.. image:: residual_offsets.png
+
+The replica gain as the gain loop starts from VTAIL at VDDA and, at 500 ns, from VSSA, at tt, from the
+gain_loop bench (schematic):
+
+.. image:: gain_loop_startup.png
+
+The spectrum of the 99.56 MHz tone and the DNL after calibration, model at tt, sample 1:
+
+.. image:: model_spectrum.png
+
+.. image:: model_dnl.png
+
+10. Open items
+==============
+
+Two rows of the input network stand unmet and are listed in signoff/pending with their records. The
+delay change over 0.75 to 1.25 V with ten switches on one 50 ohm source is 101, 210 and 39.6 ps at
+tt, ss_cold and ff_hot, and the differential delay change with the converter's input load 43, 92 and
+13.5 ps, each against 10 ps. The model carries the input switch's delay across the range, and its
+SNDR near Nyquist stays above 30.7 dB with it. Two crossed-corner cases run outside CI are listed
+too: one input switch's delay change of 27.7 ps at ss, 0 C and 1.98 V, and the comparator bench's
+tolerance at ff, 85 C and 1.62 V.

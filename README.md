@@ -13,6 +13,9 @@ extracted with capacitance only; P3, under the mid-scale code, simulates that ex
 every bench of the whole converter, and the other blocks are schematics with estimated wire loads.
 Four benches simulate the whole converter: converter (calibration and a full-scale ramp), ripple,
 powerdown and calibration (mismatch). CI runs each of them at every corner of its rows.
+The long records, a near-Nyquist spectrum and DNL, come from a Python model whose parameters are
+simulated from the blocks at each corner and mismatch sample. The Flash5 datasheet (doc/) gives the
+ports, operation and characteristics.
 
 ## 1. Block diagram
 
@@ -29,12 +32,13 @@ powerdown and calibration (mismatch). CI runs each of them at every corner of it
 
 ## 2. Results
 
-The table below gives each figure with the bench that made it, its corner and its source: the
-schematic, the schematic with P3 as the extracted slice (capacitance only, "P3 drawn"), or the
-drawn slice alone. The powerdown figures come from `signoff sim signoff/flash.toml powerdown
---corner tt,ss_cold,ff_hot`, run after that bench's power-down was lengthened from 600 to 800 ns;
-every other figure comes from the first CI run (`.ci/run` on a clean clone) of this stage, whose
-circuit and other benches were the same. Rows still unmet are listed in signoff/pending.
+The table below follows the characteristics of the Flash5 datasheet, section 5, and gives each
+figure with the bench that made it, its corner and its source: the schematic, the schematic with P3
+as the extracted slice (capacitance only, "P3 drawn"), the drawn slice alone, the Python model on
+block parameters simulated at that corner and sample, or the routed logic. The transistor figures
+come from the CI run (`.ci/run` on a clean clone) of the commit that lengthened the power-down bench;
+the model, agreement and flow figures and the trim settling come from the `signoff sim` runs and the
+flow run named in the datasheet, sections 6 and 7. Rows still unmet are listed in signoff/pending.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
@@ -55,7 +59,7 @@ circuit and other benches were the same. Rows still unmet are listed in signoff/
 | settled gain, 5 mismatch samples | 3.6 to 4.4 (own row) | | 3.78 to 4.10 | | gain_loop | schematic |
 | comparator offset, referred, sigma of 20 | 3 mV max | 0.92 mV | | | comparator | P3 drawn |
 | decision delay of P3's comparator at 1 mV | 2.5 ns max (own row) | 0.60 ns | 0.94 ns | 0.44 ns | slice | drawn slice |
-| trim step error at the decision | 0.5 mV max (own row) | 0.029 mV | 0.147 mV | 0.0094 mV | tap_select | schematic |
+| trim step error at the decision, routed logic's output delay | 0.5 mV max (own row) | 0.041 mV | 0.243 mV | 0.012 mV | tap_select | schematic |
 | input switch resistance | 300 ohm max (own row) | 74.6 ohm | 185 ohm | 50.0 ohm | input_switch | schematic |
 | input switch delay change | 10 ps max (own row) | 4.8 ps | 8.4 ps | 3.2 ps | input_switch | schematic |
 | delay change, 10 switches on 50 ohm | 10 ps max (own row) | 101 ps, unmet | 210 ps, unmet | 39.6 ps, unmet | input_switch | schematic |
@@ -64,6 +68,13 @@ circuit and other benches were the same. Rows still unmet are listed in signoff/
 | transistor SNDR, 93.75 MHz, codes at 8 | reported | 27.4 dB | | | power | P3 drawn |
 | transistor SNDR, 6.25 MHz, codes at 8 | reported | 31.6 dB | | | power | P3 drawn |
 | slice area | reported | 8,341 um2 | | | slice | drawn slice |
+| SNDR after calibration, 99.56 MHz, 3 samples | 28 dB min (stretch 29.5) | 31.24 to 31.45 dB | 30.79 to 31.15 dB | 31.37 to 31.47 dB | model | model |
+| largest DNL after calibration, 3 samples | 0.5 LSB max | 0.21 to 0.27 LSB | 0.19 to 0.26 LSB | 0.20 to 0.26 LSB | model | model |
+| stored codes unlike those of a sweep of every tap | reported | 0 | 0 | 0 | model | model |
+| model transition levels against the core's sweep | 0.25 LSB max | 0.045 LSB | | | agreement | P3 drawn |
+| worst setup slack, ss_n40C_1v60, 5 % derate | 0 ns min | 0.341 ns | | | flow | routed logic |
+| worst hold slack, ff_n40C_1v95, 5 % derate | 0 ns min | 0.157 ns | | | flow | routed logic |
+| violations after detailed routing | 0 max | 0 | | | flow | routed logic |
 | logic bench failures | 0 | 0 | | | logic | Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | logic | Icarus |
 
@@ -91,8 +102,8 @@ loop mismatch at the other corners; their results are in Flash5 corner sweeps.
 ## 3. Use
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 (with d_cosim and vlnggen),
-xschem, Magic, KLayout's Python module, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog, and the
-SKY130 kit under `PDK_ROOT`.
+xschem, Magic, KLayout's Python module, Verilator, Yosys, OpenSTA (`sta`), OpenROAD with the
+OpenROAD flow scripts under `FLOW_HOME`, Icarus Verilog, and the SKY130 kit under `PDK_ROOT`.
 `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
@@ -105,13 +116,15 @@ the unit tests and `signoff run` on every configuration in signoff/.
 | `make converter` | set-up, build, converter bench at tt | about 20 minutes |
 | `make ci` | set-up, build, unit tests, sign-off | see the simulation budget |
 | `make -j 2 crossed`, `make mismatch` | crossed corners, and mismatch beyond CI, tables in build/sweeps | about 130 and 140 minutes of CPU |
+| `make flow` | the logic through OpenROAD into build/flow, its slacks and violations | about 5 minutes on one core |
+| `make plots` | the datasheet's curves in doc/ from the runs of the last sign-off | seconds |
 
 `make converter CORNER=ss_cold` runs another corner. `make netlists`, `make cosim`, `make logic` and
 `make layout` build the xschem netlists, the co-simulation library, the synthesised logic and the
 slice's GDS into build/, and `make layout-plot` draws doc/slice_layout.png from that GDS.
 
-The Python scripts use numpy, which PyPI serves. scipy, which the specification names, is not
-imported by any script yet.
+The Python scripts use numpy, and the datasheet's curves matplotlib, both served by PyPI. scipy,
+which the specification names, is not imported by any script.
 
 ## 4. Interfaces
 
@@ -149,10 +162,10 @@ calibration runs again after release. PD after calibration keeps the codes.
 | cells/ | xschem leaf cells |
 | spice/ | hand-written levels above them, and the logic's co-simulation wrapper |
 | rtl/, cosim/ | SystemVerilog logic and its Verilator wrapper |
-| flow/ | Yosys synthesis and OpenSTA leakage and power scripts |
-| benches/ | ngspice benches of the sign-off configuration; benches/logic/ holds the logic's Icarus bench and benches/blocks/ the design benches |
-| flash5/ | Python measurement scripts of the benches |
+| flow/ | Yosys synthesis, OpenSTA leakage and power scripts, and the logic's OpenROAD flow |
+| benches/ | ngspice benches of the sign-off configuration; benches/logic/ holds the logic's Icarus bench, benches/model/ the model's block decks and benches/blocks/ the design benches |
+| flash5/ | Python measurement scripts of the benches, the converter's model and the datasheet's curves |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | tests/ | unit tests, their cases, and planted faults |
 | layout/ | Magic script of the interior slice and the script of its picture |
-| doc/ | design notes, design review, simulation budget, corner sweeps, the slice's picture |
+| doc/ | datasheet and its curves, design notes, design review, simulation budget, corner sweeps |
