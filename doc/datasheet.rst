@@ -108,7 +108,7 @@ clock cycles below.
      - a trial code written at edge k is decided at edge k+2 and read at k+3
    * - total from reset release to CAL_DONE
      - 86
-     - 447 ns at tt (converter bench)
+     - 448 ns at tt (converter bench)
 
 One code step moves a preamp's differential reference by LSB/4, and the 16 codes span -2 to +1.75 LSB
 around code 8. Reset during a calibration aborts it, and the calibration runs again after release.
@@ -153,9 +153,8 @@ Every figure below was simulated with the bench conditions of this table.
 
 The table gives each figure with its limit, the bench that made it and its source. "P3 drawn" is the
 whole converter with P3 as the extracted slice, "schematic" a block bench on schematics, "model" the
-Python model on block parameters simulated at that corner and sample. The transistor figures come from
-the CI run of the stage before this one (``.ci/run`` on a clean clone of the commit that lengthened
-the power-down bench), the model, agreement and flow figures from the runs named in sections 6 and 7.
+Python model on block parameters simulated at that corner and sample. Every figure comes from the CI
+run (``.ci/run`` on a clean clone) of the commit that added the model, the flow and this datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -205,15 +204,15 @@ the power-down bench), the model, agreement and flow figures from the runs named
      - P3 drawn
    * - first code within 1 LSB after power-down release
      - 150 ns max
-     - 33.6 ns
+     - 38.6 ns
      - 43.6 ns
      - 33.6 ns
      - powerdown
      - P3 drawn
    * - power-down current, every pin, logic leakage included
      - 5 uA max at ff_hot
-     - 0.085 uA
-     - 0.083 uA
+     - 0.086 uA
+     - 0.090 uA
      - 3.30 uA
      - powerdown
      - P3 drawn
@@ -247,7 +246,7 @@ the power-down bench), the model, agreement and flow figures from the runs named
      - schematic
    * - SNDR after calibration, 99.56 MHz, 3 samples
      - 28 dB min
-     - 31.24 to 31.45 dB
+     - 31.24 to 31.44 dB
      - 30.79 to 31.15 dB
      - 31.37 to 31.47 dB
      - model
@@ -314,12 +313,19 @@ samples of a 0.49 V tone of 2,039 cycles (99.56 MHz), each comparator seeing the
 input switch's delay at the present level and its own path delays. DNL is taken from a static ramp
 through the encoder.
 
-The model, SNDR and DNL figures of section 5 come from ``signoff sim signoff/flash.toml model --corner
-tt,ss_cold,ff_hot --samples 3``. The agreement bench compares the model's transition levels at code 8,
+The agreement bench compares the model's transition levels at code 8,
 without the comparators' own offsets, against a slow ramp through the whole core with P3 extracted and
 the comparators held in reset: the mean of the rising and falling zero crossings at each comparator's
-input. P3's four comparators agree within 0.045 LSB, and all 31 within 0.045 LSB
-(``signoff sim signoff/flash.toml agreement --corner tt``).
+input. P3's four comparators agree within 0.045 LSB, and all 31 within 0.045 LSB.
+
+The model was also run on the power bench's own case at tt without mismatch (every preamp on code 8,
+32 samples of a 0.48 V tone at the power bench's sampling phases, ``signoff sim signoff/flash.toml
+model --corner tt --samples 0`` and the model on its parameters). It gives 33.2 dB at 93.75 MHz and
+32.4 dB at 6.25 MHz, against 27.4 and 31.6 dB on transistors (power bench, P3 drawn). A 32-sample
+record of an ideal quantiser ranges from 29.7 to 34.5 dB with the sampling phase, so the transistor
+figure near Nyquist lies at least 2.3 dB below any phase of an ideal quantiser: the transistor
+converter has dynamic error near Nyquist that the model does not carry. Its source was not traced,
+so the model's SNDR near Nyquist must be read as an upper bound.
 
 7. Logic
 ========
@@ -328,7 +334,7 @@ The logic (flash_logic) goes through the kit's stock OpenROAD flow on sky130hd b
 with a 5 ns clock, a 5 % derate on cell and net delays, THERM input delays of 0.25 to 1.50 ns after
 CLKL and a 4.0 ns output budget. Each Liberty is then timed alone on the routed netlist and its
 parasitics. The table gives the worst slacks and the outputs' clock-to-output delays from
-``flow/run_flow.sh build/flow``.
+``flow/run_flow.sh build/flow``, whose slacks and violations equal those of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +411,7 @@ tt, ss_cold and ff_hot, and the differential delay change with the converter's i
 SNDR near Nyquist stays above 30.7 dB with it. Two crossed-corner cases run outside CI are listed
 too: one input switch's delay change of 27.7 ps at ss, 0 C and 1.98 V, and the comparator bench's
 tolerance at ff, 85 C and 1.62 V.
+
+The model's SNDR near Nyquist (30.8 to 31.5 dB against the 28 dB limit) leaves out a dynamic error
+that the transistor converter shows in the power bench's 32-sample record at 93.75 MHz (section 6).
+Its margin of 2.8 dB is of the same order as that error.

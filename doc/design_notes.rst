@@ -360,7 +360,17 @@ at the taps, about 0.3 mV per side, is in neither noise figure.
 
 A planted fault (tests/faults/string_equal_thevenin.patch) sets the direct taps' delay-matching
 resistors back to the 16.5 kohm of equal Thevenin resistance. The model's array part alone, without
-noise or comparator offsets, then reads 27.2 dB at tt against 31.6 dB.
+noise or comparator offsets, then reads 27.2 dB at tt against 31.6 dB, and the whole model bench 27.25
+and 27.28 dB in two tt samples against the 28 dB row.
+
+Against the transistors the model holds at DC (agreement, 0.045 LSB) and at 6.25 MHz, but not near
+Nyquist. On the power bench's own case at tt without mismatch (codes at 8, 32 samples at the bench's
+sampling phases, 0.48 V) the model gives 33.2 dB at 93.75 MHz and 32.4 dB at 6.25 MHz, the power
+bench 27.4 and 31.6 dB. The 27.4 dB lies 2.3 dB below the lowest SNDR that an ideal quantiser gives
+over the phases of a 32-sample record, so some dynamic error of the transistor converter near
+Nyquist, beyond the tap and switch delays that the model carries, is not in the model. Kick-back from
+the comparators into the strings and the preamps' large-signal settling are the candidates; neither
+was simulated apart.
 
 6. Input skew attempts
 ======================

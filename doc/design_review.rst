@@ -48,7 +48,9 @@ case, its severity, the fix or the reason for none, and the run that covers it.
      - serious
      - series resistors set for equal delay at every comparator input
      - power bench prints the transistor SNDR at tt (sndr_db); model bench with each tap's delay
-       (sndr) at every corner; planted fault string_equal_thevenin
+       (sndr) at every corner; planted fault string_equal_thevenin. On the power bench's case the
+       model reads 33.2 dB against 27.4 dB on transistors, so it misses a dynamic error (Flash5
+       design notes, section 5)
    * - 5
      - A trim step must settle to 0.5 mV before the decision, with mid-rail gates at ss_cold.
      - serious

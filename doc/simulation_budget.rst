@@ -136,15 +136,16 @@ bypass=1 was tried in the first cut and dropped, because it moved the gain loop'
 CI runs every configuration in signoff/ whole, so every row at every corner of its rows, the
 planted faults and the unit tests. The whole-converter runs add up to about 256 minutes of CPU
 (converter 3, calibration 3, ripple 3, powerdown 3, powerdown_cal 1, power 1), the comparator's 21
-runs to about 29 minutes and the rest to a few minutes, about 290 minutes in all, or 36 minutes on
-8 cores. The sign-off tool started powerdown_cal, 17 minutes long, only after 33 minutes, when the
-longer runs had ended, and that run sets the tail. The slice's own configuration runs after the
-converter's and takes about 3 minutes.
+runs to about 29 minutes, the model bench's nine runs to about 40 minutes and the rest to about 10
+minutes. The planted faults add the model bench's nine runs again, under the string fault, and take
+about 15 minutes of wall time after the spec check. The sign-off tool started powerdown_cal, 17
+minutes long, only after the longer runs had ended, and that run sets the tail of the spec check.
 
-The first whole `.ci/run` on a clean clone of this stage took 3,166 s (53 minutes) of wall time on
-8 cores: set-up, build (the slice's GDS included) and 113 unit tests in about a minute, 2,991 s in
-the sign-off tool's spec check of the converter, and about 4 minutes for the slice's configuration
-(126 s of it in its bench). That is inside the architecture's 60 minutes and above its aim of 30.
-The run times in the table come from that run, in which the powerdown bench's runs simulated to
-their end and then failed on a probe that the next run corrected. The stage before, with every
-slice on the schematic, took 1,906 s.
+The whole `.ci/run` on a clean clone of the commit that added the model took 4,779 s (80 minutes) of
+wall time on 8 cores: set-up, build and 234 unit tests in about 2 minutes, 3,727 s in the converter
+configuration's spec check, 923 s in its planted faults, and about 2 minutes for the slice's
+configuration. That is above the architecture's 60 minutes and far above its aim of 30. The run
+before the model (the power-down bench lengthened) took about 72 minutes while other runs shared the
+machine, and the stage before the drawn slice 1,906 s. The faults are the part that can shrink: the
+string fault needs only one corner's model runs to be caught, but the sign-off tool reruns its row
+at every corner and sample.

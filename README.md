@@ -35,23 +35,23 @@ ports, operation and characteristics.
 The table below follows the characteristics of the Flash5 datasheet, section 5, and gives each
 figure with the bench that made it, its corner and its source: the schematic, the schematic with P3
 as the extracted slice (capacitance only, "P3 drawn"), the drawn slice alone, the Python model on
-block parameters simulated at that corner and sample, or the routed logic. The transistor figures
-come from the CI run (`.ci/run` on a clean clone) of the commit that lengthened the power-down bench;
-the model, agreement and flow figures and the trim settling come from the `signoff sim` runs and the
-flow run named in the datasheet, sections 6 and 7. Rows still unmet are listed in signoff/pending.
+block parameters simulated at that corner and sample, or the routed logic. Every figure comes from
+the CI run (`.ci/run` on a clean clone) of the commit that added the model, the flow and the
+datasheet, in which the co-simulated logic has the routed logic's output delays. Rows still unmet are
+listed in signoff/pending.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
 | largest code error on the ramp | 1 LSB max | 0.19 LSB | 0.19 LSB | 0.19 LSB | converter | P3 drawn |
 | stored codes without mismatch | 8 (own row) | all 8 | all 8 | all 8 | converter | P3 drawn |
-| calibration done after reset release | 100 clocks (plan) | 447 ns, 86 clocks | 449 ns | 447 ns | converter | P3 drawn |
+| calibration done after reset release | 100 clocks (plan) | 448 ns, 86 clocks | 450 ns | 447 ns | converter | P3 drawn |
 | residual preamp offset, 3 samples | 6 mV max | 4.5, 4.5, 6.0 mV | | | calibration | P3 drawn |
 | preamp offset before trim, 3 samples | reported | 6.3, 4.8, 6.3 mV | | | calibration | P3 drawn |
 | ripple code shift, mid and quarter scale | 1 LSB max | 0 LSB | 0 LSB | 0 LSB | ripple | P3 drawn |
-| first code within 1 LSB after power-down release | 150 ns max | 33.6 ns | 43.6 ns | 33.6 ns | powerdown | P3 drawn |
-| power-down current, logic leakage included | 5 uA max at ff_hot | 0.085 uA | 0.083 uA | 3.30 uA | powerdown | P3 drawn |
-| power-down current change over two 40 ns windows | 10 % max (own row) | 5.5 % | 5.9 % | 1.1 % | powerdown | P3 drawn |
-| recovery after PD raised in the calibration | 150 ns max (own row) | 33.6 ns | | | powerdown_cal | P3 drawn |
+| first code within 1 LSB after power-down release | 150 ns max | 38.6 ns | 43.6 ns | 33.6 ns | powerdown | P3 drawn |
+| power-down current, logic leakage included | 5 uA max at ff_hot | 0.086 uA | 0.090 uA | 3.30 uA | powerdown | P3 drawn |
+| power-down current change over two 40 ns windows | 10 % max (own row) | 5.5 % | 5.8 % | 1.1 % | powerdown | P3 drawn |
+| recovery after PD raised in the calibration | 150 ns max (own row) | 38.6 ns | | | powerdown_cal | P3 drawn |
 | core powered until CAL_DONE, PD raised in the calibration | yes (own row) | yes | | | powerdown_cal | P3 drawn |
 | gain loop phase margin | 45 deg min | 60.8 deg | 75.7 deg | 58.1 deg | gain_loop | schematic |
 | gain loop start-up, worse rail | 100 ns max | 76.0 ns | 69.6 ns | 66.9 ns | gain_loop | schematic |
@@ -67,8 +67,9 @@ flow run named in the datasheet, sections 6 and 7. Rows still unmet are listed i
 | power at 200 MS/s | 25 mW max | 11.3 mW | | | power | P3 drawn |
 | transistor SNDR, 93.75 MHz, codes at 8 | reported | 27.4 dB | | | power | P3 drawn |
 | transistor SNDR, 6.25 MHz, codes at 8 | reported | 31.6 dB | | | power | P3 drawn |
+| model SNDR on the power bench's case, 93.75 and 6.25 MHz | reported | 33.2, 32.4 dB | | | model, outside CI | model |
 | slice area | reported | 8,341 um2 | | | slice | drawn slice |
-| SNDR after calibration, 99.56 MHz, 3 samples | 28 dB min (stretch 29.5) | 31.24 to 31.45 dB | 30.79 to 31.15 dB | 31.37 to 31.47 dB | model | model |
+| SNDR after calibration, 99.56 MHz, 3 samples | 28 dB min (stretch 29.5) | 31.24 to 31.44 dB | 30.79 to 31.15 dB | 31.37 to 31.47 dB | model | model |
 | largest DNL after calibration, 3 samples | 0.5 LSB max | 0.21 to 0.27 LSB | 0.19 to 0.26 LSB | 0.20 to 0.26 LSB | model | model |
 | stored codes unlike those of a sweep of every tap | reported | 0 | 0 | 0 | model | model |
 | model transition levels against the core's sweep | 0.25 LSB max | 0.045 LSB | | | agreement | P3 drawn |
@@ -91,10 +92,15 @@ of analog core from ngspice and 1.15 mW of logic from OpenSTA. Both tones sample
 of a sine, and a 32-sample record of an ideal 5-bit quantiser ranges from 29.7 to 34.5 dB with the
 phase, so the two SNDR figures differ by more than the converter's dynamic error alone.
 
-The power-down current's change between its last two windows was 10.2 % at ss_cold in the second
-CI run of this stage, with 600 ns of power-down, over the 10 % of its own row. The current there,
-0.12 uA, was still falling as the floating preamp tail nodes charge. With 800 ns of power-down the
-windows agree to 5.9 % at ss_cold and the current has fallen to 0.083 uA.
+The power-down current's change between its last two windows was 10.2 % at ss_cold with 600 ns of
+power-down, over the 10 % of its own row, as the floating preamp tail nodes still charged. The
+powerdown bench now holds power-down for 800 ns. The recovery at tt moved from 33.6 to 38.6 ns when
+the co-simulated logic took the routed logic's output delay of 1.7 ns in place of 1.1 ns.
+
+The model's SNDR near Nyquist is an upper bound. On the power bench's own case (codes at 8, a
+32-sample record) it reads 33.2 dB at 93.75 MHz where the transistors give 27.4 dB, 2.3 dB below
+any sampling phase of an ideal quantiser, so the transistor converter has a dynamic error near
+Nyquist that the model does not carry (Flash5 design notes, section 5).
 
 Outside CI, `make crossed` and `make mismatch` run the crossed corners and the calibration and gain
 loop mismatch at the other corners; their results are in Flash5 corner sweeps.
