@@ -133,8 +133,8 @@ Every figure below was simulated with the bench conditions of this table.
    * - quantity
      - condition
    * - corners
-     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 85 C); resistors and
-       capacitors at their typical values
+     - tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (ss, 1.62 V, 0 C, high
+       resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors)
    * - VDDA
      - from the corner's supply through 1 ohm
    * - VINP, VINN

@@ -356,7 +356,9 @@ placement and the rest the end strings' error, and the core's slow ramp with the
 0.16 LSB at both ends as well. The comparators' own offset at their inputs is 4.3 to 5.9 mV sigma over
 the samples of the model bench, 1.1 to 1.5 mV referred through the gain of about 4, against 3.7 mV
 implied by the comparator bench's 0.92 mV; the gap was not traced. The string resistors' thermal noise
-at the taps, about 0.3 mV per side, is in neither noise figure.
+at the taps, about 0.3 mV per side, is in neither noise figure. In the preamp sweep, P0's zero
+crossing came out at 1.3900 mV in sample 1 and 1.3899 mV in sample 2 of a tt probe run, although its
+transistors' threshold voltages differ between the two; the cause was not traced.
 
 A planted fault (tests/faults/string_equal_thevenin.patch) sets the direct taps' delay-matching
 resistors back to the 16.5 kohm of equal Thevenin resistance. The model's array part alone, without
