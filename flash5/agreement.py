@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import report, spice
-from .model import LSB, THRESHOLDS, Converter, ideal_threshold
+from .model import LSB, THRESHOLDS, Converter, crossing, ideal_threshold
 from .model_array import array_parameters
 from .waveforms import BenchError, read_numbers
 
@@ -100,12 +100,10 @@ def crossings(x, levels, direction):
     found = np.empty(levels.shape[0])
     for index, level in enumerate(levels):
         n = index + 1
-        signed = direction * level
-        passing = np.nonzero((signed[:-1] <= 0) & (signed[1:] > 0))[0]
-        if passing.size == 0:
+        passing = crossing(x, level, ideal_threshold(n), direction)
+        if passing is None:
             raise BenchError(f"the input of comparator T{n} never passes zero in the sweep")
-        k = passing[np.argmin(np.abs(x[passing] - ideal_threshold(n)))]
-        found[index] = x[k] - level[k] * (x[k + 1] - x[k]) / (level[k + 1] - level[k])
+        found[index] = passing
     return found
 
 

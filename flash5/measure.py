@@ -92,17 +92,23 @@ def trim_codes(bits):
     return [sum(bits[4 * m + b] << b for b in range(4)) for m in range(8)]
 
 
-def sndr_db(codes, cycles):
-    """SNDR of a coherently sampled tone of the given number of cycles, from its codes."""
+def power_spectrum(codes):
+    """One-sided power spectrum of a record, its mean removed, in code squared times count squared."""
     codes = np.asarray(codes, dtype=float)
-    count = codes.size
-    if count < 8 or not 0 < cycles < count / 2:
-        raise ValueError("the record is too short or the tone is not below Nyquist")
     spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     # Bins below Nyquist stand for two sides of the spectrum, the Nyquist bin for one.
     spectrum[1:] *= 2
-    if count % 2 == 0:
+    if codes.size % 2 == 0:
         spectrum[-1] /= 2
+    return spectrum
+
+
+def sndr_db(codes, cycles):
+    """SNDR of a coherently sampled tone of the given number of cycles, from its codes."""
+    count = np.asarray(codes).size
+    if count < 8 or not 0 < cycles < count / 2:
+        raise ValueError("the record is too short or the tone is not below Nyquist")
+    spectrum = power_spectrum(codes)
     signal = spectrum[cycles]
     rest = spectrum[1:].sum() - signal
     if rest <= 0:

@@ -71,6 +71,18 @@ def calibration_nodes(element):
     return 8 + 16 * m, 119 - 16 * m
 
 
+def crossing(x, level, target, direction=1):
+    """Input at which level passes zero upwards (direction 1) or downwards (-1), interpolated between
+    points, at the passing nearest target; None where it never passes."""
+    x, level = np.asarray(x, dtype=float), np.asarray(level, dtype=float)
+    signed = direction * level
+    passing = np.nonzero((signed[:-1] <= 0) & (signed[1:] > 0))[0]
+    if passing.size == 0:
+        return None
+    k = passing[np.argmin(np.abs(x[passing] - target))]
+    return float(x[k] - level[k] * (x[k + 1] - x[k]) / (level[k + 1] - level[k]))
+
+
 # ------------------------------------------------------------------------------
 # Encoder
 # ------------------------------------------------------------------------------
@@ -181,12 +193,10 @@ class Converter:
         for n in range(1, THRESHOLDS + 1):
             x = ideal_threshold(n) + offsets
             margin = self.static_levels(x, codes)[n - 1] - self.p["comparator_offset"][n - 1]
-            rising = np.nonzero((margin[:-1] <= 0) & (margin[1:] > 0))[0]
-            if rising.size == 0:
+            level = crossing(x, margin, ideal_threshold(n))
+            if level is None:
                 raise ModelError(f"comparator T{n} does not switch within {span * 1e3:.1f} mV of its threshold")
-            k = rising[np.argmin(np.abs(x[rising]))] if rising.size > 1 else rising[0]
-            share = -margin[k] / (margin[k + 1] - margin[k])
-            found[n - 1] = x[k] + share * step
+            found[n - 1] = level
         return found
 
     def swept_codes(self, codes):

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import converter, model_bench
+from . import converter, measure, model_bench
 from .model import CODES, Converter
 from .waveforms import BenchError, read_numbers, read_values
 
@@ -52,9 +52,8 @@ def model_curves(runs, out):
     model = Converter(parameters, seed=1)
     stored = saved["stored"]
 
-    codes = model.convert_sine(0.49, model_bench.CYCLES, model_bench.SAMPLES, stored).astype(float)
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    spectrum[1:] *= 2
+    codes = model.convert_sine(0.49, model_bench.CYCLES, model_bench.SAMPLES, stored)
+    spectrum = measure.power_spectrum(codes)
     full_scale = (CODES / 2) ** 2 * (model_bench.SAMPLES / 2) ** 2
     frequency = np.arange(spectrum.size) / model_bench.SAMPLES * 200
     figure, axes = plt.subplots(figsize=SIZE)

@@ -221,3 +221,16 @@ def test_noise_seed_follows_the_run(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "seven")
     with pytest.raises(model.BenchError):
         model_bench.noise_seed()
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def test_crossing_takes_the_passing_nearest_its_target():
+    x = np.linspace(0, 4, 401)
+    level = np.sin(np.pi * x)        # rises through zero at 0 and 2, falls at 1 and 3
+    assert model.crossing(x, level, 1.8) == pytest.approx(2.0, abs=1e-6)
+    assert model.crossing(x, level, 0.2, direction=-1) == pytest.approx(1.0, abs=1e-6)
+    assert model.crossing(x, level, 3.9, direction=-1) == pytest.approx(3.0, abs=1e-6)
+    assert model.crossing(x, np.ones_like(x), 1.0) is None
