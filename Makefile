@@ -8,7 +8,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
-CELLS    := ladder tap_select input_switch preamp interp_string half_string \
+CELLS    := ladder tap_select input_switch boost preamp interp_string half_string \
             comparator gain_loop bias clock_driver
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 

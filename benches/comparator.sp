@@ -8,6 +8,7 @@ comparator bench: comparator offset referred through the preamp gain
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/tap_select.spice
 .include ../build/netlist/input_switch.spice
+.include ../build/netlist/boost.spice
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/interp_string.spice
 .include ../build/netlist/comparator.spice
@@ -75,13 +76,14 @@ xbias ibias_pin nbias_chip low vdda vssa bias
 vibias nbias ibias_pin 0
 xloop t72 t56 t64 t96 t32 nbias_chip vtail low vdda vssa gain_loop
 xclock clk low clkc clkl vdda vssa clock_driver
+xboost clk low low vgate vdda vssa boost
 cload_clkl clkl vssa 5f
 
 xp3 vinp vinn t63 t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48
 + t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80
 + low low low low low low low sel_on low low low low low low low low
-+ t57 t72 low vtail low clkc outp3 outn3 outp4 outn4 th3 th2 th1 th0 vdda vssa slice
-xswitch4 vinp vinn t72 t55 low inp4 inn4 vdda vssa input_switch
++ t57 t72 low vgate vtail low clkc outp3 outn3 outp4 outn4 th3 th2 th1 th0 vdda vssa slice
+xswitch4 vinp vinn t72 t55 low vgate inp4 inn4 vdda vssa input_switch
 xpreamp4 inp4 inn4 t72 t56 outp4 outn4 vtail low vdda vssa preamp
 cwire_inp4 inp4 vssa 10f
 cwire_inn4 inn4 vssa 10f

@@ -14,13 +14,14 @@ tap_select bench: trim step settling into the preamp before the decision
 * ------------------------------------------------------------------------------
 * A trim bit takes three clocks.  The code is written at a clock edge at 1 ns
 * and decided by the comparator two edges later, 10 ns on.  The select lines
-* move after the routed logic's latest clock-to-output delay from OpenSTA
-* (ss 3.7 ns, tt 1.7 ns, ff 1.1 ns), picked here by the corner's supply.
+* move after the routed logic's latest clock-to-output delay from OpenSTA with
+* the Liberty of the run's process and temperature, as in flash_top (3.66 ns
+* at ss_n40C_1v60, 1.71 ns at tt_025C_1v80, 1.15 ns at ff_100C_1v95).
 
 .param vdd      = 1.8
 .param t_write  = 1n
 .param t_decide = {t_write + 10n}
-.param t_logic  = {vdd < 1.7 ? 3.7n : (vdd > 1.9 ? 1.1n : 1.7n)}
+.param t_logic  = {sw_tox_lv_corner > 4.2e-9 ? 3.66n : (sw_tox_lv_corner < 4.1e-9 ? 1.15n : 1.71n)}
 .param t_select = {t_write + t_logic}
 
 * ------------------------------------------------------------------------------

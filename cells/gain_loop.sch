@@ -16,53 +16,53 @@ C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=VTAIL}
 C {devices/ipin.sym} -300 -60 0 0 {name=p8 lab=PD}
 C {devices/iopin.sym} -300 -40 0 0 {name=p9 lab=VDDA}
 C {devices/iopin.sym} -300 -20 0 0 {name=p10 lab=VSSA}
-T {Replica preamp, four times the array unit} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MRA1 W=40 L=0.35 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {Replica preamp, twice the array unit} 0 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MRA1 W=72 L=0.30 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=REPLICA_N}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=REPLICA_TAIL_A}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
-T {4 x preamp MA1} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MRA2 W=40 L=0.35 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {2 x preamp MA1} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MRA2 W=72 L=0.30 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=REPLICA_P}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=REF}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=REPLICA_TAIL_A}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=VSSA}
-T {4 x preamp MA2} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MRB1 W=40 L=0.35 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {2 x preamp MA2} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MRB1 W=72 L=0.30 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=REPLICA_P}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 lab=REPLICA_TAIL_B}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 lab=VSSA}
-T {4 x preamp MB1} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MRB2 W=40 L=0.35 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {2 x preamp MB1} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MRB2 W=72 L=0.30 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l13 lab=REPLICA_N}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l14 lab=REF}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l15 lab=REPLICA_TAIL_B}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l16 lab=VSSA}
-T {4 x preamp MB2} 560 190 0 0 0.2 0.2 {}
+T {2 x preamp MB2} 560 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRTA W=40 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l17 lab=REPLICA_TAIL_A}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l18 lab=VTAIL}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l19 lab=VSSA}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l20 lab=VSSA}
-T {4 x preamp tail} 60 390 0 0 0.2 0.2 {}
+T {2 x preamp tail} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MRTB W=40 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l21 lab=REPLICA_TAIL_B}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l22 lab=VTAIL}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l24 lab=VSSA}
-T {4 x preamp tail} 560 390 0 0 0.2 0.2 {}
+T {2 x preamp tail} 560 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RRP W=1.41 L=13.1 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l26 lab=REPLICA_P}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l27 lab=VSSA}
-T {R_L / 4} 1060 -10 0 0 0.2 0.2 {}
+T {R_L / 2} 1060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RRN W=1.41 L=13.1 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l28 lab=VDDA}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l29 lab=REPLICA_N}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l30 lab=VSSA}
-T {R_L / 4} 1060 190 0 0 0.2 0.2 {}
+T {R_L / 2} 1060 190 0 0 0.2 0.2 {}
 T {Error amplifier: replica output against TGTP - TGTN} 0 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1P W=10 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l31 lab=ERROR}
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 1020 3120 0 1 {name=l160 lab=VTAIL}
 C {devices/lab_pin.sym} 980 3150 0 0 {name=l161 lab=VTAIL}
 C {devices/lab_pin.sym} 1020 3180 0 1 {name=l162 lab=VSSA}
 C {devices/lab_pin.sym} 1020 3150 0 1 {name=l163 lab=VSSA}
-T {two tail units: low VTAIL impedance keeps that pole far above the unity gain} 1060 3140 0 0 0.2 0.2 {}
+T {one preamp tail: low VTAIL impedance keeps that pole far above the unity gain} 1060 3140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 3150 0 0 {name=MCLAMP W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3120 0 1 {name=l164 lab=LIMIT}
 C {devices/lab_pin.sym} 1480 3150 0 0 {name=l165 lab=PCAS}

@@ -13,18 +13,18 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=PD}
 C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=VDDA}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSSA}
 T {Segments} 0 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 40 -200 0 0 {name=R[127:0] W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -200 0 0 {name=R[127:0] W=5.73 L=1 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 40 -230 0 1 {name=l1 lab=T[128:1]}
 C {devices/lab_pin.sym} 40 -170 0 1 {name=l2 lab=T[127:0]}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l3 lab=VSSA}
-T {129 ohm each, 16.6 kohm in all, 30 uA} 110 -210 0 0 0.2 0.2 {}
+T {32 ohm each in four strips, 4.1 kohm in all, 120 uA: a mid-ladder tap sees 1 kohm, a quarter of the first cut's} 110 -210 0 0 0.2 0.2 {}
 T {End switches} 400 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MTOP W=150 L=0.18 nf=30 mult=20 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -170 0 1 {name=l4 lab=T[128]}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l5 lab=PD_DELAYED}
 C {devices/lab_pin.sym} 460 -230 0 1 {name=l6 lab=VREFH}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l7 lab=VDDA}
-T {3 mm: 3 ohm at ss_cold, so the 30 uA drop stays under 0.1 mV} 510 -210 0 0 0.2 0.2 {}
+T {3 mm: 3 ohm at ss_cold, so the 120 uA drop stays under 0.4 mV} 510 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -40 0 0 {name=MBOTTOM W=120 L=0.18 nf=24 mult=15 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 -70 0 1 {name=l8 lab=VREFL}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l9 lab=PD_B}

@@ -14,26 +14,26 @@ C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=REFN}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VDDA}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=VSSA}
 T {REFP gates} 0 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -200 0 0 {name=MPOSN[15:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -200 0 0 {name=MPOSN[15:0] W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 60 -230 0 1 {name=l1 lab=REFP}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l2 lab=SEL[15:0]}
 C {devices/lab_pin.sym} 60 -170 0 1 {name=l3 lab=TP[15:0]}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l4 lab=VSSA}
-T {small: conducts only at the low end of the ladder} 110 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -60 0 0 {name=MPOSP[15:0] W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {small: conducts only at the low end of the ladder, widened with the pfet} 110 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -60 0 0 {name=MPOSP[15:0] W=12 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 60 -30 0 1 {name=l5 lab=REFP}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l6 lab=SEL_B[15:0]}
 C {devices/lab_pin.sym} 60 -90 0 1 {name=l7 lab=TP[15:0]}
 C {devices/lab_pin.sym} 60 -60 0 1 {name=l8 lab=VDDA}
-T {carries mid-ladder at ss_cold. Two fingers share the drain, halving the REFP bus load} 110 -70 0 0 0.2 0.2 {}
+T {carries mid-ladder at ss_cold, twice the first cut's width so that the gate's resistance falls with the ladder's. Four fingers in pairs share their drains} 110 -70 0 0 0.2 0.2 {}
 T {REFN gates} 600 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -200 0 0 {name=MNEGN[15:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -200 0 0 {name=MNEGN[15:0] W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -230 0 1 {name=l9 lab=REFN}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l10 lab=SEL[15:0]}
 C {devices/lab_pin.sym} 660 -170 0 1 {name=l11 lab=TN[15:0]}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l12 lab=VSSA}
 T {same as the REFP gate} 710 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -60 0 0 {name=MNEGP[15:0] W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -60 0 0 {name=MNEGP[15:0] W=12 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l13 lab=REFN}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l14 lab=SEL_B[15:0]}
 C {devices/lab_pin.sym} 660 -90 0 1 {name=l15 lab=TN[15:0]}

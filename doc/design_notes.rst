@@ -12,34 +12,45 @@ estimated wire loads, unless a sign-off bench is named.
 1.1 Reference ladder
 --------------------
 
-The ladder has 128 res_high_po segments of W 5.73 um and L 1 um, 129 ohm each, 16.6 kohm and 30 uA
-in all. The Thevenin resistance of a mid-ladder tap is 4.1 kohm. The end switches are 3 mm (pfet)
-and 1.8 mm (lvt nfet, L 0.18 um) wide, so that the ladder current drops at most 0.1 mV across them
+The ladder has 128 res_high_po segments of four parallel strips of W 5.73 um and L 1 um, 32 ohm
+each, 4.1 kohm and 120 uA in all, so a mid-ladder tap sees 1 kohm. The end switches are 3 mm (pfet)
+and 1.8 mm (lvt nfet, L 0.18 um) wide, so that the ladder current drops at most 0.4 mV across them
 at ss_cold. In power-down both switches open and a small nfet pulls T0 to VSSA.
 
 1.2 Preamp and gain loop
 ------------------------
 
-Each preamp has two nfet_01v8_lvt pairs of W 40 um and L 0.35 um per device, tails of W 40 um and
-L 0.5 um, and res_high_po loads of 3.30 kohm (R_L). Each preamp draws 0.28 mA at tt. At ss_cold with
-a 0.75 V input common mode the tail node keeps 0.143 V and the output common mode is 1.18 V
-(benches/blocks/preamp_headroom.sp).
+Each preamp has two nfet_01v8_lvt pairs of W 57 um and L 0.25 um per device, tails of W 80 um and
+L 0.5 um, and loads of two parallel 3.3 kohm res_high_po strips, 1.65 kohm (R_L). Each preamp draws
+0.6 mA at tt. The pairs keep the gate area of the first cut's 40 um by 0.35 um devices at twice
+their W/L, so the input and the references carry no more gate capacitance while the network's
+impedance is halved. A 16 fF MIM capacitor from REFP to OUTN, and one from REFN to OUTP, cancel the
+charge that the outputs' swing pushes through the reference devices' gate-drain overlap into the
+references (section 7).
 
-The gain loop's replica has four times the pair area and the tails, and R_L/4 loads. A two-stage
-Miller error amplifier with degenerated lvt pairs compares the replica's output with ladder taps 96
-and 32, and a steering pair splits a clamp current between the VTAIL diode and ground. The clamp
-limits the tail current to 1.36 to 1.47 times its nominal value over the corners. In power-down the
-amplifier is off and VTAIL, NBIAS and the clamp reference are pulled to their rails.
+The gain loop's replica has twice the new unit's pairs and the first cut's tails and R_L/4 loads,
+which are twice the new unit, so VTAIL and the clamp are those of the first cut. A two-stage Miller
+error amplifier with degenerated lvt pairs compares the replica's output with ladder taps 96 and 32,
+and a steering pair splits a clamp current between the VTAIL diode and ground. The clamp limits the
+tail current to 1.36 to 1.47 times its nominal value over the corners. In power-down the amplifier
+is off and VTAIL, NBIAS and the clamp reference are pulled to their rails. VTAIL now drives twice
+the tail gate area, and the loop keeps 62.8 to 75.2 degrees of phase margin and starts within 82 ns
+(``signoff sim signoff/flash.toml gain_loop --corner tt,ss_cold,ff_hot``, schematic).
 
 1.3 Switches, strings and comparators
 -------------------------------------
 
-Each tap_select has 32 lvt transmission gates (nfet W 1 um, pfet W 6 um in two fingers) and 16
-inverters. The input_switch's series gates are a 240 um lvt pfet and a 10 um lvt nfet, driven by
-local mode inverters. The interpolation strings have 18 kohm segments (5.5 R_L), so a whole interior
-string is 22 R_L. The comparator is a StrongARM latch with an 8 um by 0.35 um lvt input pair, two
-inverters on each side and a NAND SR latch, 27 devices. The clock driver tapers by 4 to a 72 um and
-24 um final stage for the 31 comparators, and has a separate small branch for the logic.
+Each tap_select has 32 lvt transmission gates (nfet W 2 um, pfet W 12 um in four fingers) and 16
+inverters. Each input_switch has one thick-oxide nfet_g5v0d10v5 of W 40 um and L 0.5 um a side as
+its series gate, whose gate VGATE the boost block (section 1.6) holds at about twice VDDA in normal
+mode and at VSSA in calibration, and lvt transmission gates to the calibration taps behind local
+mode inverters. The series gate is 69 to 121 ohm over 0.75 to 1.25 V at ss_cold and loads the input
+with about 85 fF, a tenth of the first cut's lvt pfet. The interpolation strings have 9 kohm
+segments (5.5 R_L) of two parallel strips, so a whole interior string is still 22 R_L. The
+comparator is a StrongARM latch with an 8 um by 0.35 um lvt input pair, two inverters on each side
+and a NAND SR latch, 27 devices. The clock driver tapers by 4 to a 72 um and 24 um final stage for
+the 31 comparators, and has a separate small branch for the logic. CLKC runs up the column on a
+2 um metal 4 strap fed at its middle (2.8 ohm a slice pitch in adc_core).
 
 1.4 Layout of the interior slice
 --------------------------------
@@ -84,16 +95,73 @@ worst path at 1.60 V, and the fast corner ff_n40C_1v95. Each Liberty is then tim
 routed netlist and its parasitics, because the flow's own report loads both corners in one session
 and moves the fast corner's hold slack from 0.157 to 0.149 ns. After layout the outputs come 1.77 to
 3.66 ns after CLKL at ss_n40C_1v60, 0.87 to 1.71 ns at tt and 0.58 to 1.12 ns at ff_n40C_1v95, so the
-co-simulation and the tap_select bench now apply 3.7, 1.7 and 1.1 ns at the three locked corners. The
-trim step then leaves 0.041, 0.243 and 0.012 mV at the decision (``signoff sim signoff/flash.toml
-tap_select --corner tt,ss_cold,ff_hot``, schematic).
+co-simulation and the tap_select bench apply the latest routed output delay of the Liberty whose
+process and temperature match the run: 3.66 ns (ss_n40C_1v60), 1.71 ns (tt_025C_1v80) and 1.15 ns
+(ff_100C_1v95, against 1.12 ns at ff_n40C_1v95). The process is read from the kit's oxide
+thickness parameter, so slow silicon at 1.98 V keeps the slow logic's delay. The project's ss
+corners lie at 0 C, nearer -40 C than 100 C, and its ff corners at 85 C. The trim step leaves
+0.0021, 0.047 and 0.0002 mV at the decision at tt, ss_cold and ff_hot (``signoff sim
+signoff/flash.toml tap_select --corner tt,ss_cold,ff_hot``, schematic).
+
+1.6 Boost
+---------
+
+The boost block pumps the series switch gates above the supply, so that their resistance and their
+load on the input hardly depend on the input level. A cross-coupled doubler of thick-oxide devices on
+two 1.8 pF MIM pump capacitors, clocked from CLK through a NAND with the complement of PD, charges
+VBOOST and its 1.8 pF reservoir to about twice VDDA. A thick-oxide level shifter and inverter on
+VBOOST drive VGATE, the 20 series gates and their wire (about 1.5 pF), to VBOOST in normal mode and
+to VSSA in calibration. A diode-connected thick nfet holds VBOOST near VDDA before the pump runs. In
+power-down the pump stops and VGATE keeps its charge.
+
+The boost bench loads the block with ten input_switch cells. It gives the levels below
+(``signoff sim signoff/flash.toml boost --corner tt,ss_cold,ff_hot``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VGATE in normal mode
+     - 3.50 V
+     - 3.15 V
+     - 3.84 V
+   * - ripple
+     - 6.5 mV
+     - 5.1 mV
+     - 7.3 mV
+   * - 90 % of the level after power-on
+     - 55 ns
+     - 81 ns
+     - 46 ns
+   * - 90 % of the level after calibration mode ends
+     - 21 ns
+     - 28 ns
+     - 19 ns
+   * - VGATE in calibration mode
+     - 0.06 mV
+     - 0.05 mV
+     - 0.06 mV
+   * - supply current while pumping
+     - 87 uA
+     - 76 uA
+     - 92 uA
 
 2. Departures from the plan
 ===========================
 
-The preamp input pairs are W 40 um and L 0.35 um, not 10 um by 0.5 um. The smaller pair reached a
+The preamp input pairs are W 57 um and L 0.25 um, not 10 um by 0.5 um. The plan's pair reached a
 gm/Id of only about 10, so gain 4 left the tail node near 0 V at a 0.75 V input and the output common
-mode below 0.85 V at ss_cold. The larger pair adds gate capacitance to the input and reference nodes.
+mode below 0.85 V at ss_cold. The first cut's 40 um by 0.35 um pair mended that, and the present
+pair keeps its gate area at twice the current.
+
+The series input switches are thick-oxide nfets on a pumped gate, not lvt transmission gates. The
+lvt gates that the 300 ohm row needed loaded each input with 5 to 10 pF, which alone cost 5 % of
+the amplitude near Nyquist and most of the input delay change (section 7). The pump is a new block,
+boost, beside the clock driver.
 
 The interpolation strings' series resistors are set for equal delay at every comparator input, not
 for equal Thevenin resistance. Equal Thevenin resistance still left a spread of 283 ps on one
@@ -414,6 +482,138 @@ rows from their limit.
      - the calibrated pairs are not the signal pairs: 16 fixed-seed samples at tt left 4.6 mV rms
        (worst 9.2 mV) between them, against the 6 mV residual offset limit
 
-The rows input_skew_shared and input_skew_differential stay unmet with the product's figures. Their
-best figures with a working calibration are 17.6 ps (shared, attempt 2) and 12.9 ps (differential,
-attempt 2) at ss_cold.
+A fourth change reached the product: one thick-oxide nfet_g5v0d10v5 a side (W 40 um, L 0.5 um) on
+a gate pumped to about twice VDDA (section 1.6), with the calibration gates unchanged. Each switch
+then loads its input with about 85 fF whatever the level, and the shared delay change is 1.0, 3.6
+and 0.3 ps, the differential one 9.6, 9.3 and 8.0 ps, and one switch's 2.1, 4.8 and 1.3 ps at tt,
+ss_cold and ff_hot (``signoff sim signoff/flash.toml input_switch --corner tt,ss_cold,ff_hot``,
+schematic). Both rows are met. At the crossed corner ff, 85 C and 1.62 V the differential figure is
+18.0 ps (Flash5 corner sweeps); the middle elements' 12 ps there is the preamp gates' own
+capacitance change on the 50 ohm sources.
+
+7. Near-Nyquist record
+======================
+
+7.1 Loss by mechanism
+---------------------
+
+The power bench converts the 128-sample record of 61 cycles (95.3125 MHz, 0.48 V, -0.4 dBFS) with
+every preamp on code 8. On the first cut with P3 as a schematic it read 27.9 dB at tt and 27.1 dB at
+ss_cold, where an ideal quantiser on the same sampling instants reads 31.7 dB. Each mechanism was
+traced by running the record (benches/blocks/trace.sp, read by ``python3 -m flash5.trace``) on a
+copy of the tree in which that block was replaced, at tt and ss_cold: 1 ohm resistors for the input
+switches, REFP and REFN buffered from their ladder taps by ideal voltage followers, the comparator
+clock held low with each comparator's decision taken as the sign of its input at the sampling edge,
+and the CLKC strap's resistance added. The error at the comparator inputs is referred to the input
+at the record's peak slope of 0.29 V/ns. The table below gives each mechanism's error and the SNDR
+with that mechanism removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 18 18
+
+   * - mechanism
+     - error at the comparator inputs, tt / ss_cold
+     - SNDR without it, tt
+     - SNDR without it, ss_cold
+   * - none removed
+     - record amplitude 12.9 / 12.2 of 15.36 LSB, HD3 -32.3 / -31.9 dBc
+     - 27.9 dB
+     - 27.1 dB
+   * - input switches and the 50 ohm sources
+     - input gain 0.950 / 0.952 (0.77 LSB at full scale), delay 455 / 445 ps, differential delay
+       change 43 / 91 ps, 0.40 / 0.84 LSB at the peak slope
+     - 28.2 dB
+     - 27.8 dB
+   * - REFP and REFN, tap and tap gate kicked through the reference devices
+     - 0.34 to 0.66 / 0.78 to 0.94 LSB at the tone's frequency, largest mid-ladder
+     - 28.6 dB
+     - 28.3 dB
+   * - comparator kick-back and clocked input load
+     - network gain 0.838 / 0.801 with the clock running against 0.886 / 0.861 held, 0.74 / 0.92
+       LSB at full scale
+     - 29.6 dB
+     - 28.5 dB
+   * - preamps and strings under overdrive
+     - gain 0.933 / 0.904 after the input path (1.0 / 1.5 LSB at full scale), up to 0.3 / 0.4 LSB
+       between rising and falling crossings
+     - not removable alone
+     - not removable alone
+   * - comparator clock skew along the column
+     - 1.4 ps at the ends of the strap from its Elmore delay, 0.013 LSB
+     - 27.9 dB
+     - 27.1 dB
+
+The largest mechanism is the comparators' kick-back and clocked load at tt (1.7 dB) and at ss_cold
+(1.4 dB), where the references follow closely (1.3 dB). The input switches take 0.4 and 0.7 dB.
+What remains between the clock-held case and the ideal quantiser, 2.1 dB at tt and 3.2 dB at
+ss_cold, is the network's bandwidth, which also sets how much the comparators' kick-back costs.
+
+7.2 Mends
+---------
+
+The changes were made one at a time on the same copy of the tree and the record run at tt and
+ss_cold (P3 schematic, codes at 8, the trace deck). The table below gives the record's SNDR,
+amplitude and third harmonic after each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step
+     - tt
+     - ss_cold
+   * - first cut
+     - 27.9 dB, 12.9 LSB, -32.3 dBc
+     - 27.1 dB, 12.2 LSB, -31.9 dBc
+   * - neutralising capacitors on REFP and REFN
+     - 28.6 dB, 13.0 LSB, -36.2 dBc
+     - 28.5 dB, 12.6 LSB, -35.0 dBc
+   * - ladder at a quarter of its resistance, tap gates doubled
+     - 28.4 dB, 13.1 LSB, -36.2 dBc
+     - 28.6 dB, 12.8 LSB, -35.7 dBc
+   * - thick-oxide series switches on the pumped gate
+     - 29.5 dB, 13.8 LSB, -36.5 dBc
+     - 28.6 dB, 13.4 LSB, -35.9 dBc
+   * - network at half the impedance, CLKC strap
+     - 30.4 dB, 15.1 LSB, -52.2 dBc
+     - 30.5 dB, 14.8 LSB, -42.4 dBc
+
+The neutralising capacitors took the references' motion from 0.34 to 0.66 LSB down to 0.19 to 0.24
+LSB at tt, and the stiffer ladder and tap gates to 0.09 to 0.12 LSB. The pumped switches raised the
+input gain from 0.950 to 0.996. Halving R_L and the strings raised the network gain at the
+comparator inputs from 0.89 to 0.95 at tt. A fifth step, comparator input pairs of 5 um in place
+of 8 um, gave 30.6 and 30.4 dB and was not taken, because the comparators' offset already uses the
+DNL budget of 1.5 mV referred at the worst corner.
+
+7.3 Power
+---------
+
+The power at tt rose from 11.3 to 17.4 mW (power bench, schematic P3). The table below gives what
+each part bought on the record. A change of 0.2 dB lies within the scatter that a changed decision or
+two gives a 128-sample record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - part
+     - power at tt
+     - SNDR, tt
+     - SNDR, ss_cold
+   * - preamps at twice the current (ten of them)
+     - +5.7 mW
+     - +0.9 dB
+     - +1.9 dB
+   * - pump of the series gates
+     - +0.16 mW
+     - +1.1 dB
+     - +0.0 dB
+   * - ladder at four times the current
+     - +0.06 mW
+     - -0.2 dB
+     - +0.1 dB
+   * - neutralising capacitors
+     - none
+     - +0.7 dB
+     - +1.4 dB

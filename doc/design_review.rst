@@ -7,8 +7,14 @@ Flash5 design review
 
 The plan was reviewed before any circuit was designed, and again later by reading the plan and the
 specification. The first review's findings are numbered 1 to 12 and the second review's cases S1 to
-S4. The review of the first cut added findings 13 to 17. The table below gives, for each, the failing
-case, its severity, the fix or the reason for none, and the run that covers it.
+S4. The review of the first cut added findings 13 to 17, the review of the converter as built
+findings 18 to 27, and the reading of the plan's section on the near-Nyquist work the cases A to E.
+The changes made for the near-Nyquist record (boosted input switches, the network at half its
+impedance, neutralised references, a stiffer ladder) were reviewed once more by one reviewer who had
+only the specification, the plan and a description of the change, and findings 28 to 32 come from
+that review.
+The table below gives, for each, the failing case, its severity, the fix or the reason for none, and
+the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +160,132 @@ case, its severity, the fix or the reason for none, and the run that covers it.
      - a staircase whose every level is held for a whole clock; each preamp's offset as the search
        saw it printed beside the normal-mode offset
      - calibration bench, three samples at tt (residual_offset, offset_cal_p*_mv)
+
+   * - 18
+     - The 28 dB SNDR row is judged on the model, which reads 30.8 to 31.5 dB, while the transistors
+       read 26.5 to 28.1 dB on a 128-sample record near Nyquist.
+     - serious
+     - a transistor row on the record at every corner (record_sndr, 28 dB, with the 29.5 dB stretch
+       beside it), and the circuit mended (Flash5 design notes, section 7)
+     - power bench at tt, ss_cold and ff_hot (record_sndr)
+   * - 19
+     - The fitted amplitude shows a converter gain of 0.83 at 95 MHz: the input switches take 5 %,
+       the network behind them 12 %.
+     - serious
+     - series switches of thick oxide on a pumped gate, R_L and the strings halved at the same ratio
+     - power bench (amplitude_lsb) at every corner; input_switch bench; boost bench
+   * - 20
+     - REFP and REFN move with the preamp outputs near Nyquist, which makes the third harmonic.
+     - serious
+     - neutralising capacitors from each reference to the opposite output, a ladder of a quarter of
+       the resistance and tap gates of twice the width, with no capacitor on the references
+     - power bench (hd3_dbc); tap_select bench at every corner (trim_settling); the trace runs of the
+       design notes, section 7
+   * - 21
+     - The model's delays are small-signal AC delays at balance, with ideal references and copied
+       wire loads.
+     - serious
+     - open: decks from the converter's own netlist and effective sampling delays from clocked runs
+     - not yet covered; the model's SNDR still reads high against the record
+   * - 22
+     - The DC agreement and the stored-code check cannot fail for the errors that they exist to
+       catch.
+     - serious
+     - open: offsets fitted on the same run, forced-code predictions, normal-mode offsets probed
+       before calibration, a planted select-line swap
+     - not yet covered
+   * - 23
+     - Calibration sample 3 keeps 6.0 mV at P0, at the limit, from a calibration-mode difference at
+       the array's end.
+     - serious
+     - open: trace and mend the difference at the ends
+     - calibration bench, three samples at tt (residual_offset), met at the limit
+   * - 24
+     - The co-simulated logic's output delay followed the supply, so slow silicon at 1.98 V got the
+       fast logic's delay.
+     - moderate
+     - the delay of the Liberty that matches the run's process and temperature, read from the kit's
+       oxide thickness parameter
+     - tap_select bench at every corner and at the crossed corners (Flash5 corner sweeps)
+   * - 25
+     - The drawn slice is not an array cell: its preamp current passes single vias, its ports sit
+       inside, and it has no rings or string dummies.
+     - serious
+     - the slice redrawn as an array cell (Flash5 design notes, section 1.4)
+     - signoff/slice.toml (DRC, LVS, decision_delay, planted fault)
+   * - 26
+     - CLKC is one lumped node, so no bench carries the clock's skew along the column.
+     - moderate
+     - a metal 4 strap fed at the column's middle, its resistance in adc_core
+     - every whole-converter bench; the trace runs (1.4 ps, no change of the record)
+   * - 27
+     - Long benches time out on a loaded machine.
+     - moderate
+     - every bench's minutes at least twice its CPU time alone
+     - the simulation budget's table
+   * - A
+     - A network that lost nothing would still leave the converter at 0.95, so a gain target of
+       0.95 needs the input path itself mended.
+     - serious
+     - gain split between the input path (0.98) and the network (0.97), the input stage mended
+     - power bench (amplitude_lsb); trace runs (input gain 0.996)
+   * - B
+     - A picofarad on each reference leaves 14 mV of a trim step at the decision at ss_cold.
+     - serious
+     - stiffness from lower source resistance, no capacitor
+     - tap_select bench (trim_settling 0.047 mV at ss_cold)
+   * - C
+     - Model checks built on offsets from other netlists fail a correct model, and one built on
+       post-trim residuals cannot fail.
+     - serious
+     - open, with finding 22
+     - not yet covered
+   * - D
+     - Two more corners of the record push CI past 80 minutes.
+     - moderate
+     - the record shared by the power, SNDR and model comparison figures, longer sweeps outside CI
+     - the simulation budget
+   * - E
+     - A first step that stops at 28.0 dB lets the honest model fall below the model's 28 dB row.
+     - serious
+     - the first step exits at 29 dB at every corner
+     - power bench (record_sndr): 30.5 / 30.5 / 30.7 dB at tt / ss_cold / ff_hot on the schematic
+
+   * - 28
+     - In power-down the clock keeps running at the pin, and the inverter in front of the pump's NOR
+       switches on every cycle: 3.1 uA at ff_hot with the pump's driver leakage, 5.9 uA with the
+       logic's 2.8 uA.
+     - serious
+     - the pump clock taken through a NAND of CLK and the complement of PD whose PD device sits on
+       the output side, and pfet_01v8 of L 0.18 um in the drivers
+     - powerdown bench at ff_hot (powerdown_current, current_block_clock_driver_ua); boost bench
+       (powerdown_supply_ua)
+   * - 29
+     - A 16 fF neutralising capacitor matches only the gate-drain overlap; the tail's motion through
+       the gate-source capacitance leaves 0.26 LSB on the references at the decision at ss_cold.
+     - moderate
+     - the capacitor sized from the disturbance at the decision, 30 fF for the final pairs
+     - trace runs at tt, ss_cold and ff_hot (reference_decision_lsb, Flash5 design notes, section 7)
+   * - 30
+     - Pairs of L 0.25 um have a threshold 33 mV higher at the same current density, leaving the
+       tail node 0.12 V at a 0.75 V input at ss_cold against the 0.13 V budget.
+     - moderate
+     - pairs of W 72 um and L 0.30 um: 0.136 V
+     - preamp headroom design bench at ss_cold (benches/blocks/preamp_headroom.sp)
+   * - 31
+     - A replica of twice the new unit halves the replica's pair area, so its offset moves the gain
+       by 5.7 % a sigma in place of 4 %.
+     - moderate
+     - with the final pairs the replica's pair area is 43 um2, 0.77 of the first cut's
+     - gain_loop bench with five fixed-seed samples at ss_cold (gain_loop_gain_mismatch)
+   * - 32
+     - VGATE keeps whatever charge the power-down leaves, so a long power-down, or one that starts
+       as calibration ends, releases with the switches open, a case that no bench ran.
+     - moderate
+     - VBOOST returned to VDDA in power-down, so that every release starts the pump from the same
+       state, tested in every run
+     - boost bench (boost_release); powerdown and powerdown_cal benches (recovery,
+       recovery_after_calibration)
 
 
 2. Open cases

@@ -16,6 +16,7 @@ DRAWN = [14, 15, 16, 17]            # thresholds of P3, the drawn slice
 SPAN    = 0.55                      # V of differential input, either way
 RAMP    = 2.2e-6                    # s, each way
 MAX_STEP = 5e-9
+PUMP_CYCLES = 30
 
 
 def comparator_nets(n):
@@ -29,12 +30,24 @@ def comparator_nets(n):
     return f"xcore.xp{m}.cp{k}", f"xcore.xp{m}.cn{k}"
 
 
+def clock_burst():
+    """PWL points of PUMP_CYCLES clock periods of 5 ns with 100 ps edges, starting at 1 ns, then low."""
+    points = ["0 0"]
+    for cycle in range(PUMP_CYCLES):
+        start = 1e-9 + cycle * 5e-9
+        points += [f"{start:.4g} 0", f"{start + 0.1e-9:.4g} {{vdd}}", f"{start + 2.5e-9:.4g} {{vdd}}",
+                   f"{start + 2.6e-9:.4g} 0"]
+    return " ".join(points)
+
+
 def core_deck(header, netlist, vdd):
     """Slow ramp up and down through the core, every preamp on code 8, the clock held low.
 
     A .dc sweep of the whole core needed gmin stepping at most points and ran past 10 minutes,
     so the sweep is a transient ramp of 0.25 mV/ns. The comparator inputs lag it by their
-    delay of about 0.5 ns, and the mean of the rising and the falling crossing cancels that lag."""
+    delay of about 0.5 ns, and the mean of the rising and the falling crossing cancels that lag.
+    The clock runs for the first PUMP_CYCLES periods, while the input lies below every threshold,
+    so that the boost block charges the series switch gates, which then hold their charge."""
     selects = ["sel{0} sel{0} 0 {1}".format(k, "{vdd}" if k % 16 == 8 else 0) for k in range(128)]
     select_ports = " ".join(f"sel{k}" for k in range(127, -1, -1))
     therm_ports = " ".join(f"therm{n}" for n in range(31, 0, -1))
@@ -67,13 +80,13 @@ def core_deck(header, netlist, vdd):
         "vibias   nbias   ibias  0",
         ".model dbench d(is=1e-15 n=1)",
         "",
-        "* Input, clock held low, calibration and power-down off",
+        "* Input, clock stopped after the pump's start, calibration and power-down off",
         f"vdiff    diff    0      pwl(0 {-SPAN} {RAMP} {SPAN} {2 * RAMP} {-SPAN})",
         "einp     inp_s   0      vol='1.0 + v(diff)/2'",
         "einn     inn_s   0      vol='1.0 - v(diff)/2'",
         "rinp     inp_s   vinp   50",
         "rinn     inn_s   vinn   50",
-        "vclock   clk_s   0      0",
+        f"vclock   clk_s   0      pwl({clock_burst()})",
         "rclock   clk_s   clk    50",
         "vpd      pd      0      0",
         "vcal     cal     0      0",

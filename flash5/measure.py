@@ -116,6 +116,34 @@ def sndr_db(codes, cycles):
     return float(10 * np.log10(signal / rest))
 
 
+def tone_bin(count, cycles, order=1):
+    """Bin of a coherent tone's harmonic after folding about Nyquist."""
+    folded = (order * cycles) % count
+    return min(folded, count - folded)
+
+
+def tone_amplitude(codes, cycles):
+    """Amplitude of the sine of the given number of cycles fitted to a record, in codes."""
+    count = np.asarray(codes).size
+    if count < 8 or not 0 < cycles < count / 2:
+        raise ValueError("the record is too short or the tone is not below Nyquist")
+    return float(np.sqrt(power_spectrum(codes)[cycles] * 2) / count)
+
+
+def harmonic_dbc(codes, cycles, order):
+    """Power of a harmonic of a coherent tone against the tone, in dBc, folded about Nyquist."""
+    count = np.asarray(codes).size
+    if order < 2:
+        raise ValueError("a harmonic has order 2 or more")
+    spectrum = power_spectrum(codes)
+    harmonic = tone_bin(count, cycles, order)
+    if harmonic in (0, cycles):
+        raise ValueError(f"harmonic {order} of {cycles} cycles in {count} samples folds onto the tone or DC")
+    if spectrum[harmonic] <= 0:
+        return float("-inf")
+    return float(10 * np.log10(spectrum[harmonic] / spectrum[cycles]))
+
+
 def clocked_codes(table, schedule):
     """Sampling edges, the input in LSB at each, the code it gave and the edge that put the code out.
 

@@ -11,10 +11,11 @@ from .waveforms import BenchError, at, codes_at, read_table, read_values, rising
 
 THERMOMETER = [f"therm{n}" for n in range(1, 32)]
 COLUMNS = ["clk", "code4", "code3", "code2", "code1", "code0"] + THERMOMETER
-SCHEDULE = ["t_start", "t_low", "samples", "cycles", "cycles_low", "lsb", "vdd"]
+SCHEDULE = ["t_start", "samples", "cycles", "lsb", "vdd"]
 CURRENTS = ["vdda_a", "vrefh_a", "vrefl_a", "ibias_a", "ibias_v"]
 VREFH_V, VREFL_V = 1.25, 0.75
 DECISION_DELAY = 3e-9
+MIN_CODE_SPAN = 16
 
 
 def toggle_rate(decisions):
@@ -42,13 +43,10 @@ def figures(folder):
     schedule = read_values(folder / "schedule.txt", SCHEDULE)
     log = read_values(folder / "run.log", CURRENTS)
     time, half = table["time"], schedule["vdd"] / 2
-    count = int(schedule["samples"])
-    if schedule["t_low"] < schedule["t_start"] + count * measure.CLOCK_PERIOD:
-        raise BenchError("the low-frequency record starts inside the near-Nyquist record")
+    count, cycles = int(schedule["samples"]), int(schedule["cycles"])
 
     edges = rising_edges(time, table["clk"], half)
     samples, codes = record(table, edges, schedule["t_start"], count, half)
-    _, codes_low = record(table, edges, schedule["t_low"], count, half)
     decisions = np.stack([at(time, table[name], samples + DECISION_DELAY) > half for name in THERMOMETER], axis=1)
 
     # Power that each source delivers; the bias source pushes its current into the pin
@@ -56,8 +54,13 @@ def figures(folder):
              "vrefl_mw": -VREFL_V * log["vrefl_a"] * 1e3, "ibias_mw": log["ibias_v"] * log["ibias_a"] * 1e3}
     found["analog_mw"] = sum(found.values())
     found["code_low"], found["code_high"] = int(codes.min()), int(codes.max())
-    found["sndr_db"] = measure.sndr_db(codes, int(schedule["cycles"]))
-    found["sndr_low_db"] = measure.sndr_db(codes_low, int(schedule["cycles_low"]))
+    # A logic that never ran leaves CODE at 0, whose spectrum has no noise at all
+    if found["code_high"] - found["code_low"] < MIN_CODE_SPAN:
+        raise BenchError(f"the record spans codes {found['code_low']} to {found['code_high']} only")
+    found["sndr_db"] = measure.sndr_db(codes, cycles)
+    found["amplitude_lsb"] = measure.tone_amplitude(codes, cycles)
+    found["hd2_dbc"] = measure.harmonic_dbc(codes, cycles, 2)
+    found["hd3_dbc"] = measure.harmonic_dbc(codes, cycles, 3)
     found["therm_toggle_rate"] = toggle_rate(decisions)
     found["logic_mw"] = logic.power_mw(found["therm_toggle_rate"], folder)
     found["total_mw"] = found["analog_mw"] + found["logic_mw"]

@@ -54,6 +54,21 @@ proc vias {x y from to} {
     }
 }
 
+# Via array over a box, cut by Magic when it writes the GDS
+proc via_block {level x1 y1 x2 y2} {
+    set xa [X $x1]; set xb [X $x2]; set ya [Y $y1]; set yb [Y $y2]
+    box values [expr {min($xa, $xb)}]um [expr {min($ya, $yb)}]um \
+               [expr {max($xa, $xb)}]um [expr {max($ya, $yb)}]um
+    sky130::via${level}_draw
+}
+
+# Stacked via arrays for supply current
+proc via_tower {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via_block $level $x1 $y1 $x2 $y2
+    }
+}
+
 # Poly contact up to metal 1
 proc poly_contact {x y} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
@@ -81,18 +96,32 @@ proc ntap {x1 x2 y} {
     horizontal m1 $y $x1 $x2 0.7
 }
 
+# Side of a guard ring along a centre line.  Sides that meet overlap in a
+# square, which leaves no notch at the corner.
+proc ptap_strip {x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    foreach {layer grow inset} {psd 0.2 -0.2 psc 0.085 0.3 li 0.17 -0.17 mcon 0.085 0.3 m1 0.35 -0.35} {
+        if {$xb - $xa > $yb - $ya} {
+            rect $layer [expr {$xa + $inset}] [expr {$ya - $grow}] [expr {$xb - $inset}] [expr {$yb + $grow}]
+        } else {
+            rect $layer [expr {$xa - $grow}] [expr {$ya + $inset}] [expr {$xb + $grow}] [expr {$yb - $inset}]
+        }
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Devices from the kit's generators
 # ------------------------------------------------------------------------------
 
-proc device {name model x y params} {
+proc device {name model x y params {orient 0}} {
     set key "$model $params"
     if {![info exists ::cells($key)]} {
         set full [magic::gencell_defaults $model sky130 $params]
         set ::cells($key) [magic::gencell_makecell sky130::$model {*}$full]
     }
     box values 0 0 0 0
-    set orient [expr {[lindex $::frame 2] < 0 ? "v" : "0"}]
+    if {[lindex $::frame 2] < 0} { set orient [dict get {0 v h 180} $orient] }
     getcell $::cells($key) $orient child 0 0 parent [X $x]um [Y $y]um
     identify $name
 }
@@ -130,6 +159,46 @@ proc gate_y {name side} {
     on_grid [expr {$y + $side * ($w / 2.0 + $reach)}]
 }
 
+# Gates of some fingers joined on one side.  From L 0.35 up the generator
+# contacts every finger on both sides, and below it only odd fingers above
+# and even fingers below, so a poly bar joins each run of neighbours to its
+# contacted fingers.  One metal-1 bar takes all contacts of the side.
+proc gate_bar {name side fingers} {
+    lassign $::mos($name) x y w l nf pitch
+    set edge [expr {$y + $side * ($w / 2.0 + 0.08)}]
+    set row [gate_y $name $side]
+    set every [expr {$l >= 0.35}]
+    set runs {}
+    foreach i [lsort -integer $fingers] {
+        if {[llength $runs] && $i == [lindex $runs end end] + 1} {
+            lset runs end [concat [lindex $runs end] $i]
+        } else {
+            lappend runs [list $i]
+        }
+    }
+    set contacts {}
+    foreach run $runs {
+        set found 0
+        foreach i $run {
+            if {$every || ($i % 2 == 1) == ($side > 0)} {
+                lappend contacts [finger $name $i]
+                mcon [finger $name $i] $row
+                set found 1
+            } else {
+                vertical poly [finger $name $i] $edge $row $l
+            }
+        }
+        if {!$found} { error "$name: fingers $run have no contact on side $side" }
+        if {!$every && [llength $run] > 1} {
+            rect poly [expr {[finger $name [lindex $run 0]] - $l / 2.0}] [expr {$row - 0.165}] \
+                      [expr {[finger $name [lindex $run end]] + $l / 2.0}] [expr {$row + 0.165}]
+        }
+    }
+    set contacts [lsort -real $contacts]
+    horizontal m1 $row [expr {[lindex $contacts 0] - 0.145}] [expr {[lindex $contacts end] + 0.145}] 0.23
+    set ::bars($name,$side) $contacts
+}
+
 # Upright res_high_po and its end pads
 proc resistor {name x y w l} {
     set models {0.35 sky130_fd_pr__res_high_po_0p35 1.41 sky130_fd_pr__res_high_po_1p41}
@@ -159,10 +228,16 @@ proc pin {block net layer x y} { set ::pins($block,$net) [list $layer [X $x] [Y 
 proc pin_x {block net} { lindex $::pins($block,$net) 1 }
 proc pin_y {block net} { lindex $::pins($block,$net) 2 }
 
-proc port {net layer x y} {
+# A port is labelled on a square of its metal just inside the named edge
+proc port {net layer side x y} {
     set ::frame {0 0 1}
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    switch $side {
+        w { set box [list $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]] }
+        e { set box [list [expr {$x - 0.3}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]] }
+        s { set box [list [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.3}]] }
+        n { set box [list [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] $y] }
+    }
+    rect $layer {*}$box
     label $net c $layer
 }
 
@@ -171,48 +246,49 @@ proc port {net layer x y} {
 # ------------------------------------------------------------------------------
 
 # Units of two fingers on a shared drain in the order A B B A A B B A, with
-# A gates contacted below and B gates above.  A dummy finger ends each side,
-# its gate and sides on the source so that LVS drops it.  bar_y gives the
-# metal-2 bars of the sources, the A drains and the B drains.
-proc pair_array {name x y w units bar_y} {
-    set fingers [expr {2 * $units + 2}]
-    mos $name nfet_01v8_lvt $x $y $w 0.35 $fingers {topc 1 botc 1}
+# A gates contacted below and B gates above.  bar_y gives the metal-2 bars of
+# the sources, the A drains and the B drains.  With dummies "source" a dummy
+# finger ends each side of the array, its gate and sides on the source so
+# that LVS drops it.  With "island" the array has none, and the caller draws
+# its own.
+proc pair_array {name model x y w l units bar_y {dummies source}} {
+    set first [expr {$dummies eq "source" ? 1 : 0}]
+    set fingers [expr {2 * $units + 2 * $first}]
+    mos $name $model $x $y $w $l $fingers {topc 1 botc 1}
     lassign $bar_y source_y drain_a_y drain_b_y
+    set a_fingers {}
+    set b_fingers {}
     for {set unit 0} {$unit < $units} {incr unit} {
         set a [expr {$unit % 4 == 0 || $unit % 4 == 3}]
-        foreach i [list [expr {2 * $unit + 1}] [expr {2 * $unit + 2}]] {
-            mcon [finger $name $i] [gate_y $name [expr {$a ? -1 : 1}]]
-        }
-        via1 [column $name [expr {2 * $unit + 2}]] [expr {$a ? $drain_a_y : $drain_b_y}]
+        set i [expr {$first + 2 * $unit}]
+        if {$a} { lappend a_fingers $i [expr {$i + 1}] } else { lappend b_fingers $i [expr {$i + 1}] }
+        via1 [column $name [expr {$i + 1}]] [expr {$a ? $drain_a_y : $drain_b_y}]
     }
-    foreach k [concat 0 $fingers] { via1 [column $name $k] $source_y }
-    for {set k 1} {$k < $fingers} {incr k 2} { via1 [column $name $k] $source_y }
-    set first [expr {[finger $name 1] - 0.2}]
-    set last [expr {[finger $name [expr {$fingers - 2}]] + 0.2}]
-    foreach side {-1 1} {
-        horizontal m1 [gate_y $name $side] $first $last 0.23
+    gate_bar $name -1 $a_fingers
+    gate_bar $name 1 $b_fingers
+    if {$first} {
         foreach {i k} [list 0 0 [expr {$fingers - 1}] $fingers] {
-            set gate [finger $name $i]
+            set side [expr {$l >= 0.35 || $i % 2 ? 1 : -1}]
+            set row [gate_y $name $side]
+            mcon [finger $name $i] $row
             set column [column $name $k]
-            mcon $gate [gate_y $name $side]
-            set reach [expr {[gate_y $name $side] + $side * 0.115}]
-            vertical m1 $column [expr {$y + $side * $w / 2.0}] $reach 0.23
-            horizontal m1 [gate_y $name $side] $column $gate 0.23
+            vertical m1 $column [expr {$y + $side * $w / 2.0}] [expr {$row + $side * 0.115}] 0.23
+            horizontal m1 $row $column [finger $name $i] 0.23
+            via1 $column $source_y
         }
     }
-    horizontal m2 $source_y [column $name 0] [column $name $fingers]
-    horizontal m2 $drain_a_y [column $name 2] [column $name [expr {$fingers - 2}]]
-    horizontal m2 $drain_b_y [column $name 2] [column $name [expr {$fingers - 2}]]
+    for {set k $first} {$k <= $fingers - $first} {incr k 2} { via1 [column $name $k] $source_y }
+    horizontal m2 $source_y [column $name 0] [column $name $fingers] 0.4
+    set drains [list [column $name [expr {$first + 1}]] [column $name [expr {$fingers - $first - 1}]]]
+    horizontal m2 $drain_a_y {*}$drains
+    horizontal m2 $drain_b_y {*}$drains
 }
 
-# Pair inputs west on metal 2
-proc pair_inputs {block name a b} {
-    foreach {net side} [list $a -1 $b 1] {
-        set x [expr {[finger $name 1] - 0.04}]
-        via1 $x [gate_y $name $side]
-        horizontal m2 [gate_y $name $side] 0 $x
-        pin $block $net m2 0 [gate_y $name $side]
-    }
+# Ends of the pair's gate bars, A below and B above
+proc pair_gate {name side end} {
+    set contacts [lsort -real $::bars($name,$side)]
+    set xc [expr {$end eq "west" ? [lindex $contacts 0] : [lindex $contacts end]}]
+    list $xc [gate_y $name $side]
 }
 
 # ------------------------------------------------------------------------------
@@ -220,7 +296,9 @@ proc pair_inputs {block name a b} {
 # ------------------------------------------------------------------------------
 
 # VSSA at 0, NMOS at 2.0, channel tracks at 4.0, 4.6 and 5.2, PMOS at 7.5,
-# VDDA at 9.5.  The pair faces the string and the SR latch the logic.
+# VDDA at 9.5.  The pair faces the string and the SR latch the logic.  The
+# inputs enter at x = -3.0.
+set comparator_west -3.0
 set comparator_width 27.8
 
 # Buffer inverter
@@ -238,23 +316,32 @@ proc inverter {name x n_width p_width contact_y} {
 proc comparator {block x y} {
     at $x $y
     set width $::comparator_width
+    set west [expr {$::comparator_west + 0.1}]
 
     # Rails
-    ptap 0 $width 0
-    ntap 0 $width 9.5
-    rect nwell 0 5.6 $width 9.5
+    ptap $west $width 0
+    ntap $west $width 9.5
+    rect nwell $west 5.6 $width 9.5
 
-    # Input pair, tail bar on its centre line
+    # Input pair.  The dummy fingers stand on their own diffusion with every
+    # terminal on VSSA, and taps close the pair in on all four sides.
     set pair ${block}_pair
-    pair_array $pair 3.2 2.0 2 4 {2.0 1.4 2.6}
-    pair_inputs $block $pair INP INN
-
-    # A VSSA strip above the pair mirrors the rail below it.  The string's
-    # taps are high-impedance and the tail's edge kicks them back, so any
-    # difference in the inputs' capacitance becomes an offset.
-    horizontal m1 4.0 -0.75 [column $pair 10] 0.7
-    vertical m1 -0.6 0 4.0
-    horizontal m1 0 -0.75 0 0.7
+    pair_array $pair nfet_01v8_lvt 2.2 2.0 2 0.35 4 {2.0 1.4 2.6} island
+    foreach {side k} {-1 0 1 8} {
+        set dummy ${block}_dummy$k
+        set xd [expr {[column $pair $k] + $side * 0.88}]
+        mos $dummy nfet_01v8_lvt $xd 2.0 2 0.35 1 {botc 1 viagate 100}
+        rect m1 [expr {[column $dummy 0] - 0.115}] 0 [expr {[column $dummy 1] + 0.115}] 1.0
+    }
+    ptap_strip -2.3 0 -2.3 4.0
+    ptap_strip 6.7 0 6.7 4.0
+    ptap_strip -2.3 4.0 6.7 4.0
+    foreach {net side} {INP -1 INN 1} {
+        lassign [pair_gate $pair $side west] xg yg
+        via1 $xg $yg
+        horizontal m2 $yg $::comparator_west $xg
+        pin $block $net m2 $::comparator_west $yg
+    }
 
     # Tail switch
     foreach i {0 1 2} {
@@ -277,8 +364,8 @@ proc comparator {block x y} {
     rect m1 14.155 2.5 14.35 7.5
     via1 [column ${block}_latchnp 0] 1.4
     via1 [column ${block}_latchnn 0] 2.6
-    horizontal m2 1.4 [column $pair 2] [column ${block}_latchnp 0]
-    horizontal m2 2.6 [column $pair 4] [column ${block}_latchnn 0]
+    horizontal m2 1.4 [column $pair 1] [column ${block}_latchnp 0]
+    horizontal m2 2.6 [column $pair 3] [column ${block}_latchnn 0]
     horizontal m1 4.6 12.45 13.5
     via1 14.25 4.0
     via1 11.6 4.0
@@ -372,55 +459,60 @@ proc comparator {block x y} {
 # Rows flip in pairs to share rails.  Taps and select lines enter on metal 3
 # at the west edge, which faces the ladder.
 set tap_row_height 4.9
-set tap_width      15.6
+set tap_width      23.6
 
 # Transmission gate, tap bar at 3.44, output bar at 3.96
 proc transmission_gate {name xn} {
-    set xp [expr {$xn + 2.7}]
-    mos ${name}_n nfet_01v8_lvt $xn 1.3 1 0.15 1 {topc 1 viagate 100}
-    mos ${name}_p pfet_01v8_lvt $xp 3.7 1 0.35 6 {botc 1 viagate 100}
-    set out [column ${name}_n 0]
-    set in  [column ${name}_n 1]
-    via1 $out 1.05
-    via1 $in 1.55
-    vertical m2 $out 1.05 3.96 0.26
-    vertical m2 $in 1.55 3.44 0.26
-    foreach k {0 2 4 6} { via1 [column ${name}_p $k] 3.44 }
-    foreach k {1 3 5}   { via1 [column ${name}_p $k] 3.96 }
-    horizontal m2 3.44 $in [column ${name}_p 6]
-    horizontal m2 3.96 $out [column ${name}_p 5]
+    set xp [expr {$xn + 4.83}]
+    mos ${name}_n nfet_01v8_lvt $xn 1.3 1 0.15 2 {topc 1 botc 1}
+    gate_bar ${name}_n 1 {0 1}
+    mos ${name}_p pfet_01v8_lvt $xp 3.7 1 0.35 12 {botc 1 viagate 100}
+    set tap [column ${name}_n 2]
+    set out [column ${name}_n 1]
+    via1 [column ${name}_n 0] 1.05
+    via1 $tap 1.05
+    horizontal m2 1.05 [column ${name}_n 0] $tap 0.26
+    via1 $out 1.55
+    vertical m2 $out 1.55 3.96 0.26
+    vertical m2 $tap 1.05 3.44 0.26
+    for {set k 0} {$k <= 12} {incr k} {
+        via1 [column ${name}_p $k] [expr {$k % 2 ? 3.96 : 3.44}]
+    }
+    horizontal m2 3.44 $tap [column ${name}_p 12]
+    horizontal m2 3.96 $out [column ${name}_p 11]
     horizontal m1 [gate_y ${name}_p -1] \
-        [expr {[finger ${name}_p 0] - 0.2}] [expr {[finger ${name}_p 5] + 0.2}] 0.23
-    return [list $in $xp]
+        [expr {[finger ${name}_p 0] - 0.2}] [expr {[finger ${name}_p 11] + 0.2}] 0.23
+    return [list $tap $xp]
 }
 
 proc tap_row {block row x y flip} {
     at $x $y $flip
     set name ${block}_row$row
     set width $::tap_width
-    ptap 0 $width 0
-    ntap 0 $width 4.9
-    rect nwell -0.1 2.5 [expr {$width + 0.1}] 4.9
+    ptap 0.03 $width 0
+    ntap 0.1 $width 4.9
+    rect nwell 0 2.5 [expr {$width + 0.1}] 4.9
 
-    lassign [transmission_gate ${name}_pos 1.8] tap_p refp_x
-    lassign [transmission_gate ${name}_neg 7.5] tap_n refn_x
+    lassign [transmission_gate ${name}_pos 1.9] tap_p refp_x
+    lassign [transmission_gate ${name}_neg 11.5] tap_n refn_x
 
     # Select inverter
-    mos ${name}_invn nfet_01v8 13.2 1.3 0.5 0.15
-    mos ${name}_invp pfet_01v8 13.2 3.7 1 0.18
-    gate_line 13.2 1.6 3.15 12.6 2.075
-    rect m1 13.32 1.3 13.535 3.7
+    mos ${name}_invn nfet_01v8 21.5 1.3 0.5 0.15
+    mos ${name}_invp pfet_01v8 21.5 3.7 1 0.18
+    gate_line 21.5 1.6 3.15 20.9 [gate_y ${name}_pos_n 1]
+    rect m1 21.62 1.3 21.835 3.7
     vertical m1 [column ${name}_invn 0] 0 1.3 0.23
     vertical m1 [column ${name}_invp 0] 3.7 4.9 0.23
 
     # SEL and SEL_B bars
-    horizontal m1 2.075 0.9 12.6 0.23
-    horizontal m1 [gate_y ${name}_pos_p -1] 2.7 13.5 0.23
+    set sel_y [gate_y ${name}_pos_n 1]
+    horizontal m1 $sel_y 0.85 20.9 0.23
+    horizontal m1 [gate_y ${name}_pos_p -1] 2.8 21.7 0.23
 
     # Inputs from the west edge
-    vertical m1 0.9 1.3 2.075
-    vias 0.9 1.3 1 3
-    horizontal m3 1.3 0 0.9
+    vertical m1 0.85 1.3 $sel_y
+    vias 0.85 1.3 1 3
+    horizontal m3 1.3 0 0.85
     via2 $tap_p 2.4
     horizontal m3 2.4 0 $tap_p
     via2 $tap_n 3.2
@@ -446,10 +538,8 @@ proc tap_select {block x y} {
         }
     }
     at $x $y
-    vertical m4 [expr {$::tap_refp_x}] 0 $height 0.4
-    vertical m4 [expr {$::tap_refn_x}] 0 $height 0.4
-    pin $block REFP m4 $::tap_refp_x $height
-    pin $block REFN m4 $::tap_refn_x $height
+    vertical m4 $::tap_refp_x 3.6 [expr {$height - 3.6}] 0.4
+    vertical m4 $::tap_refn_x 3.6 [expr {$height - 3.6}] 0.4
 
     # Rails joined at the east end
     set east [expr {$::tap_width - 0.6}]
@@ -460,63 +550,94 @@ proc tap_select {block x y} {
         if {$row % 2 == 0} { via1 $east $rail } else { via1 [expr {$east - 0.8}] $rail }
     }
     pin $block VSSA m2 $east 0
-    pin $block VDDA m2 [expr {$east - 0.8}] $::tap_row_height
+    pin $block VDDA m2 [expr {$east - 0.8}] 0
 }
 
 # ------------------------------------------------------------------------------
-# Interpolation string: seven resistors a side, standing in columns
+# Interpolation string: two strips a resistor, in two rows of columns
 # ------------------------------------------------------------------------------
 
-# The segments meander between links at their ends, and each tap ends where
-# a metal-2 riser can take it to its comparator.  N interleaves with P one
-# column east and one input spacing higher, so that each pair of taps has
-# equal wiring.
-set string_pitch 3.2
+# Columns 0-1 hold the direct resistor, 2-3 the first and second segments,
+# 4-5 the first quarter over the third segment and 6-7 the second quarter
+# over the fourth.  A is at the top of the rows and B at the bottom, so the
+# strings of stacked slices chain through the edges.  Each tap rises on
+# metal 2 in its own column to its comparator's input height.  The N side is
+# the P side moved east and up by one input spacing, so each pair of taps
+# has the same wiring.
+set string_pitch 1.0
+set segment      17.1
+set direct       36.32
+set quarter      8.78
 
-proc string_side {block side x y tap_targets} {
-    at $x $y
+proc string_side {block side x dy a_y tap_targets {stubs {0 0 0 0}}} {
+    at $x $dy
     set p $::string_pitch
-    set segment 17.1
-    set direct  36.32
-    set quarter 8.78
-    set chain_middle [expr {$segment / 2.0 + 2.08}]
+    set upper [expr {$a_y - $::segment / 2.0 - 1.0}]
+    set lower [expr {$upper - $::segment - 2 * 2.08 - 0.6}]
+    set junction [expr {$upper - $::segment / 2.0 - 1.0}]
+    set quarter_y [expr {$junction + $::quarter / 2.0 + 1.0}]
+    set direct_y [expr {$a_y - $::direct / 2.0 - 1.0}]
 
-    resistor ${block}_direct$side 0 [expr {$direct / 2.0 + 2.08}] 0.35 $direct
-    foreach i {0 1 2 3} {
-        resistor ${block}_segment$side$i [expr {(2 + $i) * $p}] $chain_middle 0.35 $segment
+    foreach strip {0 1} {
+        resistor ${block}_direct$side$strip [expr {$strip * $p}] $direct_y 0.35 $::direct
+        resistor ${block}_segment${side}0$strip [expr {(2 + $strip) * $p}] $upper 0.35 $::segment
+        resistor ${block}_segment${side}1$strip [expr {(2 + $strip) * $p}] $lower 0.35 $::segment
+        resistor ${block}_quarter${side}0$strip [expr {(4 + $strip) * $p}] $quarter_y 0.35 $::quarter
+        resistor ${block}_segment${side}2$strip [expr {(4 + $strip) * $p}] $lower 0.35 $::segment
+        resistor ${block}_quarter${side}1$strip [expr {(6 + $strip) * $p}] $quarter_y 0.35 $::quarter
+        resistor ${block}_segment${side}3$strip [expr {(6 + $strip) * $p}] $lower 0.35 $::segment
     }
-    set quarter_middle [expr {[resistor_end ${block}_segment${side}0 1] - $quarter / 2.0 - 1.0}]
-    resistor ${block}_quarter${side}0 $p $quarter_middle 0.35 $quarter
-    resistor ${block}_quarter${side}1 [expr {6 * $p}] $quarter_middle 0.35 $quarter
 
-    # End links
-    set bottom [resistor_end ${block}_segment${side}0 -1]
-    set top    [resistor_end ${block}_segment${side}0 1]
-    horizontal m1 $bottom 0 [expr {2 * $p}]
-    horizontal m1 $bottom [expr {3 * $p}] [expr {4 * $p}]
-    horizontal m1 $top $p [expr {3 * $p}]
-    horizontal m1 $top [expr {4 * $p}] [expr {6 * $p}]
-    pin $block A$side m1 0 $bottom
-    pin $block B$side m1 [expr {5 * $p}] $bottom
+    set bottom_end [resistor_end ${block}_segment${side}10 -1]
+    set top_end [resistor_end ${block}_segment${side}10 1]
+    set quarter_bottom [resistor_end ${block}_quarter${side}00 -1]
+    set quarter_top [resistor_end ${block}_quarter${side}00 1]
 
-    # Taps to the comparators
-    set ends [list \
-        0 [resistor_end ${block}_direct$side 1] \
-        $p [resistor_end ${block}_quarter${side}0 -1] \
-        [expr {3.5 * $p}] $bottom \
-        [expr {6 * $p}] [resistor_end ${block}_quarter${side}1 -1]]
+    # Dummies at both ends, shorted to VSSA from the ring below
+    resistor ${block}_dummy${side}0 [expr {-$p}] $direct_y 0.35 $::direct
+    resistor ${block}_dummy${side}1 [expr {8 * $p}] $lower 0.35 $::segment
+    resistor ${block}_dummy${side}2 [expr {8 * $p}] $quarter_y 0.35 $::quarter
+    vertical m1 [expr {-$p}] [expr {-$dy}] [expr {$a_y + 0.9}]
+    vertical m1 [expr {8 * $p}] [expr {-$dy}] [expr {$quarter_top + 0.9}]
+
+    # Links at the ends
+    set a_end [resistor_end ${block}_direct${side}0 1]
+    set tap0 [resistor_end ${block}_direct${side}0 -1]
+    horizontal m1 $a_end 0 [expr {7 * $p}]
+    horizontal m1 $tap0 0 $p
+    foreach k {2 3} { vertical m1 [expr {$k * $p}] $top_end $quarter_bottom 0.25 }
+    horizontal m1 $quarter_bottom [expr {2 * $p}] [expr {5 * $p}]
+    horizontal m1 $top_end [expr {4 * $p}] [expr {7 * $p}]
+    foreach k {6 7} { vertical m1 [expr {$k * $p}] $top_end $quarter_bottom 0.25 }
+    horizontal m1 $bottom_end [expr {2 * $p}] [expr {5 * $p}]
+    horizontal m1 $bottom_end [expr {6 * $p}] [expr {7 * $p}]
+    horizontal m1 $quarter_top [expr {4 * $p}] [expr {5 * $p}]
+    horizontal m1 $quarter_top [expr {6 * $p}] [expr {7 * $p}]
+
+    # A rises and B enters on the same column
+    set edge_x [expr {7 * $p}]
+    via1 $edge_x $a_end
+    vertical m2 $edge_x $a_end [expr {$::slice_pitch - $dy}] 0.26
+    via1 $edge_x $bottom_end
+    vertical m2 $edge_x [expr {-$dy}] $bottom_end 0.26
+    pin $block A$side m1 0 $a_end
+    pin $block OUT$side m2 $edge_x [expr {$::slice_pitch - $dy}]
+    pin $block B$side m2 $edge_x [expr {-$dy}]
+
+    # Taps to the comparators.  An east-side riser runs on past its ends over
+    # its own column by its length in stubs, which makes up for its shorter
+    # metal 3.  The lengths equalise the extracted capacitance of each pair.
+    set ends [list 0 $tap0 1 [expr {4 * $p}] $quarter_top -1 [expr {2 * $p}] $bottom_end 1 [expr {6 * $p}] $quarter_top 1]
     set k 0
-    foreach {tap_x tap_y} $ends {target_x target_y} $tap_targets {
-        set target_y [expr {$target_y - $y}]
-        if {abs($target_y - $tap_y) > 0.01} {
-            via1 $tap_x $tap_y
-            vertical m2 $tap_x $tap_y $target_y 0.26
-        } else {
-            via1 $tap_x $tap_y
-        }
-        via2 $tap_x $target_y
-        horizontal m3 $target_y $tap_x [expr {$target_x - $x}]
-        pin $block T$side$k m3 [expr {$target_x - $x}] $target_y
+    foreach {tap_x tap_y way} $ends target $tap_targets stub $stubs {
+        set target [expr {$target - $dy}]
+        set low [expr {min($tap_y, $target)}]
+        set high [expr {max($tap_y, $target)}]
+        if {$way > 0} { set high [expr {$high + $stub}] } else { set low [expr {$low - $stub}] }
+        via1 $tap_x $tap_y
+        vertical m2 $tap_x $low $high 0.26
+        via2 $tap_x $target
+        pin $block T$side$k m3 $tap_x $target
         incr k
     }
 }
@@ -525,440 +646,421 @@ proc string_side {block side x y tap_targets} {
 # Preamp: two crossed common-centroid pairs on resistor loads
 # ------------------------------------------------------------------------------
 
-# Tails at 4.0, pair A at 11.0, pair B at 18.5, loads to the east
+# Origin on the centre line.  Tails at 5.0, pair B at 14.0, pair A at 23.0,
+# loads from 28.4 to 45.7.  The left half carries OUTN and the right half
+# OUTP, so the neutralising capacitors, the loads and the output risers are
+# mirror images.  The drain bars are metal 2 across each array, and the
+# risers are metal 3 over it, each taking its own bars only.
 proc preamp {block x y} {
     at $x $y
-    ptap 0 20.0 0
-    ptap 0 15.5 23.0
-    vias 15.2 0 1 4
-    vias 15.2 23.0 1 4
-    vertical m4 15.2 0 23.0 0.4
 
-    # Tails and power-down switch
-    foreach {side xc} {a 4.0 b 11.5} {
+    # Tails
+    foreach {side xc} {a -4.6 b 4.6} {
         set tail ${block}_tail$side
-        mos $tail nfet_01v8 $xc 4.0 5 0.5 8 {topc 1 viagate 100}
-        foreach k {0 2 4 6 8} { vertical m1 [column $tail $k] 0 4.0 0.23 }
-        foreach k {1 3 5 7}   { via1 [column $tail $k] 5.0 }
-        horizontal m2 5.0 [column $tail 1] [column $tail 7] 0.4
+        mos $tail nfet_01v8 $xc 5.0 8 0.5 10 {topc 1 viagate 100}
+        for {set k 0} {$k <= 10} {incr k 2} {
+            via1 [column $tail $k] 2.0
+            via2 [column $tail $k] 2.0
+        }
+        for {set k 1} {$k < 10} {incr k 2} { via1 [column $tail $k] 7.5 }
+        horizontal m2 7.5 [column $tail 1] [column $tail 9] 0.4
     }
-    horizontal m1 [gate_y ${block}_taila 1] 0.5 16.835 0.23
-    mos ${block}_powerdown nfet_01v8 16.5 4.0 1 0.15
-    vertical m1 [column ${block}_powerdown 0] 0 4.0 0.23
-    vertical m1 [column ${block}_powerdown 1] 4.0 [gate_y ${block}_taila 1] 0.23
-    vertical poly 16.5 4.55 5.4 0.15
-    horizontal poly 5.3 15.7 16.5 0.2
-    poly_contact 15.7 5.3
-    pin $block PD m1 15.7 5.3
-    pin $block VTAIL m1 16.2 [gate_y ${block}_taila 1]
+    horizontal m2 2.0 [column ${block}_taila 0] [column ${block}_tailb 10] 0.8
+    ptap -8.8 8.8 0.2
+    foreach tail {taila tailb} {
+        for {set k 0} {$k <= 10} {incr k 2} { vertical m1 [column ${block}_$tail $k] 0.2 1.0 0.23 }
+    }
+    horizontal m1 [gate_y ${block}_taila 1] -10.85 8.75 0.23
+    pin $block VTAIL m1 -10.7 [gate_y ${block}_taila 1]
+    pin $block VSSA m2 0 2.0
+
+    # Power-down switch
+    set powerdown ${block}_powerdown
+    mos $powerdown nfet_01v8 -10.3 6.5 1 0.15
+    vertical m1 [column $powerdown 0] 2.0 6.5 0.23
+    vias [column $powerdown 0] 2.0 1 3
+    vertical m1 [column $powerdown 1] 6.5 [gate_y ${block}_taila 1] 0.23
+    vertical poly -10.3 5.2 6.05 0.15
+    horizontal poly 5.3 -11.1 -10.3 0.2
+    poly_contact -11.1 5.3
+    pin $block PD m1 -11.1 5.3
 
     # Pairs
-    pair_array ${block}_paira 7.5 11.0 5 8 {9.3 11.0 12.7}
-    pair_array ${block}_pairb 7.5 18.5 5 8 {16.8 18.5 20.2}
-    pair_inputs $block ${block}_paira INP REFP
-    pair_inputs $block ${block}_pairb INN REFN
-    set rise_a [column ${block}_paira 5]
-    vertical m2 $rise_a 5.0 9.3 0.26
-    set rise_b [column ${block}_pairb 17]
-    via2 $rise_b 16.8
-    vertical m3 $rise_b 5.0 16.8
-    via2 $rise_b 5.0
+    pair_array ${block}_pairb nfet_01v8_lvt 0 14.0 7.125 0.25 8 {11.6 14.0 16.4}
+    pair_array ${block}_paira nfet_01v8_lvt 0 23.0 7.125 0.25 8 {20.6 23.0 25.4}
+    foreach {pair net side end} {paira INP -1 west paira REFP 1 west pairb INN -1 east pairb REFN 1 east} {
+        lassign [pair_gate ${block}_$pair $side $end] xg yg
+        via1 $xg $yg
+        pin $block $net m2 $xg $yg
+    }
 
-    # Crossed drains
-    horizontal m2 12.7 [column ${block}_paira 14] 14.3
-    horizontal m2 18.5 [column ${block}_pairb 14] 14.3
-    vertical m2 14.3 12.7 18.5 0.26
-    horizontal m2 11.0 [column ${block}_paira 16] 15.1
-    horizontal m2 20.2 [column ${block}_pairb 14] 15.1
-    vertical m2 15.1 11.0 20.2 0.26
+    # Taps beside the pairs, returned on metal 3 to the rail under the tails
+    foreach xt {-6.0 6.0} {
+        ptap_strip $xt 10.0 $xt 27.0
+        vias $xt 12.0 1 3
+        vertical m3 $xt 2.0 12.0
+    }
+
+    # Tails up to their pairs, with via arrays for a whole tail's current
+    foreach {xr low high} {-3.5 7.5 20.6 3.5 7.5 11.6} {
+        foreach y [list $low $high] {
+            via_block 2 [expr {$xr - 0.6}] [expr {$y - 0.14}] [expr {$xr + 0.6}] [expr {$y + 0.14}]
+        }
+        vertical m3 $xr $low $high 0.4
+    }
+
+    # Output risers, OUTN on pair A's A drains and pair B's B drains
+    set outn_y 32.05
+    set outp_y 29.5
+    foreach {xr y} {-1.0 23.0 -1.0 16.4 1.0 25.4 1.0 14.0} {
+        via_block 2 [expr {$xr - 0.34}] [expr {$y - 0.14}] [expr {$xr + 0.34}] [expr {$y + 0.14}]
+    }
+    vertical m3 -1.0 16.4 $outn_y 0.4
+    vertical m3 1.0 14.0 $outp_y 0.4
 
     # Loads
-    resistor ${block}_loadp 17.0 19.55 1.41 13.1
-    resistor ${block}_loadn 19.0 19.55 1.41 13.1
-    via1 14.3 13.0
-    horizontal m1 13.0 14.3 17.0
-    via1 19.0 11.5
-    horizontal m2 11.5 15.1 19.0
-    horizontal m1 [resistor_end ${block}_loadp 1] 16.3 19.7 0.6
-    pin $block OUTP m2 14.3 15.0
-    pin $block OUTN m2 15.1 15.0
-    pin $block VDDA m1 18.0 [resistor_end ${block}_loadp 1]
-    pin $block VSSA m1 1.0 0
+    set load_y [expr {$outp_y + 13.1 / 2.0 + 1.0}]
+    foreach {name xl} {loadn0 -3.0 loadn1 -1.0 loadp0 1.0 loadp1 3.0} {
+        resistor ${block}_$name $xl $load_y 1.41 13.1
+    }
+    set vdda_y [resistor_end ${block}_loadn0 1]
+    horizontal m1 $outp_y -2.345 -1.655 0.6
+    horizontal m1 $outp_y 1.655 2.345 0.6
+    foreach xr {-1.0 1.0} {
+        via_tower [expr {$xr - 0.5}] [expr {$outp_y - 0.6}] [expr {$xr + 0.5}] [expr {$outp_y + 0.6}] 1 3
+    }
+    horizontal m1 $vdda_y -3.655 3.655 0.8
+    foreach xl {-3.0 -1.0 1.0 3.0} {
+        via_tower [expr {$xl - 0.45}] [expr {$vdda_y - 0.4}] [expr {$xl + 0.45}] [expr {$vdda_y + 0.4}] 1 3
+    }
+    pin $block VDDA m3 0 $vdda_y
+
+    # Neutralising capacitors, mirrored, with the reference on the top plate
+    set caps {w 2.7 l 2.7}
+    device ${block}_cneutp sky130_fd_pr__cap_mim_m3_1 -6.8 [expr {$outn_y + 0.3}] $caps
+    device ${block}_cneutn sky130_fd_pr__cap_mim_m3_1 6.8 [expr {$outp_y - 0.3}] $caps h
+    horizontal m3 $outn_y -4.6 -1.0
+    vertical m4 -7.53 26.84 [expr {$outn_y + 0.3}] 0.6
+    vertical m4 7.53 17.84 [expr {$outp_y - 0.3}] 0.6
+    pin $block OUTN m3 -1.0 $outn_y
+    pin $block OUTP m3 1.0 $outp_y
+    pin $block CAPP m4 -7.53 26.84
+    pin $block CAPN m4 7.53 17.84
 }
 
 # ------------------------------------------------------------------------------
-# Input switch: series and calibration transmission gates, two inverters
+# Input switch: thick-oxide series switches, calibration gates, two inverters
 # ------------------------------------------------------------------------------
 
-# Sizes follow the schematic, which may still change: a device is redrawn
-# from its row here, in rows of fingers that the script works out.
-#   device       model          W     L     finger  fingers a row
-set switch_devices {
-    series_n     nfet_01v8_lvt  10    0.15  5       2
-    series_p     pfet_01v8_lvt  240   0.35  5       24
-    calibrate_n  nfet_01v8_lvt  2     0.15  2       1
-    calibrate_p  pfet_01v8_lvt  8     0.35  4       2
-}
-set switch_inverters {
-    first        2     8
-    second       8     4
+# Drawn in slice coordinates about the centre line xs.  The series switches
+# sit low in their own thick-oxide region, P west and N east, and the
+# calibration gates and inverters share a row above them.  CAL_D and CAL_B
+# run on metal 2 between the two calibration gates.
+proc switch_inverter {name x mirror contact_y} {
+    mos ${name}_n nfet_01v8 $x 11.0 1 0.15
+    mos ${name}_p pfet_01v8 $x 16.5 2 0.18
+    set out [expr {$mirror ? 0 : 1}]
+    set source [expr {1 - $out}]
+    set contact_x [expr {$x + ($mirror ? 0.6 : -0.6)}]
+    gate_line $x 11.55 15.45 $contact_x $contact_y
+    set xo [column ${name}_n $out]
+    vertical m1 $xo 11.0 16.5 0.23
+    vertical m1 [column ${name}_n $source] 9.3 11.0 0.23
+    vertical m1 [column ${name}_p $source] 16.5 19.0 0.23
+    list $contact_x $xo
 }
 
-# Rows of fingers in parallel, with risers for sources, drains and gates
-proc finger_rows {name model x0 y w l fingers rows source_x drain_x gate_x} {
-    set pitch [expr {$w + 2.4}]
-    set bar [expr {max(0.26, $w / 4.0)}]
-    set half [expr {$fingers > 1 && $l < 0.185 ? 0.0925 : $l / 2.0}]
-    set xc [expr {$x0 + $fingers * ($half + 0.145)}]
-    set last_source [expr {$fingers - $fingers % 2}]
-    set last_drain  [expr {$fingers - 1 + $fingers % 2}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set row ${name}_$r
-        set yr [expr {$y + $r * $pitch}]
-        mos $row $model $xc $yr $w $l $fingers {topc 1 botc 1 viagate 100}
-        for {set k 0} {$k <= $fingers} {incr k} {
-            via1 [column $row $k] [expr {$yr + ($k % 2 ? $bar : -$bar)}]
-        }
-        set ends [list [column $row 0] [column $row $last_source] $source_x]
-        horizontal m2 [expr {$yr - $bar}] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-        set ends [list [column $row 1] [column $row $last_drain] $drain_x]
-        horizontal m2 [expr {$yr + $bar}] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-        set ends [list [expr {[finger $row 0] - 0.2}] \
-                      [expr {[finger $row [expr {$fingers - 1}]] + 0.2}] $gate_x]
-        foreach side {-1 1} {
-            horizontal m1 [gate_y $row $side] \
-                [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.23
-        }
+proc input_switch {block xs} {
+    at 0 0
+    set cal_d_y 12.275
+    set cal_b_y 15.18
+
+    # Series switches
+    foreach {side xd} [list P [expr {$xs - 4.0}] N [expr {$xs + 4.0}]] {
+        set name ${block}_series$side
+        mos $name nfet_g5v0d10v5 $xd 5.0 5 0.5 8 {topc 1 viagate 100}
+        for {set k 0} {$k <= 8} {incr k} { via1 [column $name $k] [expr {$k % 2 ? 6.2 : 3.8}] }
+        horizontal m2 3.8 [column $name 0] [column $name 8]
+        horizontal m2 6.2 [column $name 1] [column $name 7]
+        pin $block VIN$side m2 $xd 3.8
     }
-    set top [expr {$y + ($rows - 1) * $pitch}]
-    set first ${name}_0
-    set last ${name}_[expr {$rows - 1}]
-    vertical m2 $source_x [expr {$y - $bar}] [expr {$top - $bar}] 0.26
-    vertical m2 $drain_x [expr {$y + $bar}] [expr {$top + $bar}] 0.26
-    vertical m1 $gate_x [gate_y $first -1] [gate_y $last 1] 0.23
-    return $top
-}
+    horizontal m1 [gate_y ${block}_seriesP 1] [expr {$xs - 7.3}] [expr {$xs + 7.3}] 0.23
+    pin $block VGATE m1 [expr {$xs - 7.1}] [gate_y ${block}_seriesP 1]
 
-# One side of the switch: NMOS at 3.5, PMOS from 10.0, VDDA tap at 21.5.  The
-# calibration gates mirror the series gates onto the same output riser.
-proc switch_side {block side x y flip} {
-    at $x $y $flip
-    set x0 1.0
-    foreach {device model w l finger per_row} $::switch_devices {
-        set half [expr {$per_row > 1 && $l < 0.185 ? 0.0925 : $l / 2.0}]
-        set width($device) [expr {$per_row * 2 * ($half + 0.145)}]
+    # Rails of the row
+    ptap [expr {$xs - 8.5}] [expr {$xs + 8.5}] 9.3
+    ntap [expr {$xs - 8.5}] [expr {$xs + 8.5}] 19.0
+    rect nwell [expr {$xs - 8.6}] 14.2 [expr {$xs + 8.6}] 19.0
+
+    # Calibration gates, output side towards the outer riser
+    foreach {side sign} {P -1 N 1} {
+        set xt [expr {$xs + $sign * 6.5}]
+        set n ${block}_calibrate_n$side
+        set p ${block}_calibrate_p$side
+        mos $n nfet_01v8_lvt $xt 11.0 2 0.15 1 {topc 1 viagate 100}
+        mos $p pfet_01v8_lvt $xt 16.5 2 0.35 4 {botc 1 viagate 100}
+        set out [column $n [expr {$sign < 0 ? 0 : 1}]]
+        set in [column $n [expr {$sign < 0 ? 1 : 0}]]
+        via1 $out 10.6
+        vertical m2 $out 10.6 16.0 0.26
+        foreach k {0 2 4} { via1 [column $p $k] 16.0 }
+        foreach k {1 3} { via1 [column $p $k] 17.0 }
+        horizontal m2 16.0 [column $p 0] [column $p 4]
+        horizontal m2 17.0 [column $p 1] [column $p 3]
+        vias $in 11.4 1 3
+        vertical m3 $in [expr {$side eq "N" ? 9.6 : 11.4}] 17.0
+        via2 $in 17.0
+        set inner [expr {$xs + $sign * 5.4}]
+        horizontal m1 [gate_y $n 1] $xt $inner 0.23
+        via1 $inner [gate_y $n 1]
+        horizontal m1 [gate_y $p -1] [expr {$xt - 1.5}] [expr {$xt + 1.5}] 0.23
+        via1 $inner [gate_y $p -1]
+        pin $block CAL$side m3 $in 11.4
+        pin $block OUT$side m2 [column $p [expr {$sign < 0 ? 0 : 4}]] 16.0
     }
-    set input [expr {$x0 - 0.6}]
-    set output [expr {$x0 + max($width(series_n), $width(series_p)) + 0.6}]
-    set series_gate [expr {$output + 0.6}]
-    set calibrate_x0 [expr {$series_gate + 0.8}]
-    set tap [expr {$calibrate_x0 + max($width(calibrate_n), $width(calibrate_p)) + 0.6}]
-    set calibrate_gate [expr {$tap + 0.6}]
+    horizontal m2 $cal_d_y [expr {$xs - 5.4}] [expr {$xs + 5.4}]
+    horizontal m2 $cal_b_y [expr {$xs - 5.4}] [expr {$xs + 5.4}]
 
-    foreach {device model w l finger per_row} $::switch_devices {
-        set rows [expr {int(round($w / ($finger * $per_row)))}]
-        set first [expr {[string match p* $model] ? 10.0 : 3.5}]
-        set bar [expr {max(0.26, $finger / 4.0)}]
-        if {[string match series* $device]} {
-            set last [finger_rows ${block}_${device}$side $model $x0 $first $finger $l \
-                          $per_row $rows $input $output $series_gate]
-        } else {
-            set last [finger_rows ${block}_${device}$side $model $calibrate_x0 $first $finger $l \
-                          $per_row $rows $tap $output $calibrate_gate]
-        }
-        set source($device) [list [expr {$first - $bar}] [expr {$last - $bar}]]
-        set drain($device) [list [expr {$first + $bar}] [expr {$last + $bar}]]
-        set top_row ${block}_${device}${side}_[expr {$rows - 1}]
-        set gate($device) [list [gate_y ${block}_${device}${side}_0 -1] [gate_y $top_row 1]]
-    }
-
-    # Shared risers
-    vertical m2 $input [lindex $source(series_n) 0] [lindex $source(series_p) 1] 0.26
-    vertical m2 $tap [lindex $source(calibrate_n) 0] [lindex $source(calibrate_p) 1] 0.26
-    set ends [concat $drain(series_n) $drain(series_p) $drain(calibrate_n) $drain(calibrate_p)]
-    vertical m2 $output [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.26
-
-    # CAL_B and CAL_D on metal 4, crossing over on metal 3
-    set middle_n [expr {([lindex $gate(series_n) 0] + [lindex $gate(series_n) 1]) / 2.0}]
-    vias $series_gate $middle_n 1 4
-    vias $calibrate_gate $middle_n 1 4
-    set middle_p [expr {([lindex $gate(series_p) 0] + [lindex $gate(series_p) 1]) / 2.0}]
-    vias $series_gate $middle_p 1 3
-    horizontal m3 $middle_p $series_gate $calibrate_gate
-    via3 $calibrate_gate $middle_p
-    set middle_c [expr {([lindex $gate(calibrate_p) 0] + [lindex $gate(calibrate_p) 1]) / 2.0}]
-    vias $calibrate_gate $middle_c 1 3
-    horizontal m3 $middle_c $series_gate $calibrate_gate
-    via3 $series_gate $middle_c
-
-    pin $block IN$side m2 $input [lindex $source(series_n) 0]
-    pin $block OUT$side m2 $output [lindex $drain(series_n) 0]
-    pin $block CAL$side m2 $tap [lindex $source(calibrate_n) 0]
-    set ::switch_risers [list $input $output $series_gate $tap $calibrate_gate]
-}
-
-# Mode inverter
-proc switch_inverter {name x0 n_width p_width mirror} {
-    set n_finger [expr {min($n_width, 4.0)}]
-    set p_finger [expr {min($p_width, 4.0)}]
-    set n_count [expr {int(round($n_width / $n_finger))}]
-    set p_count [expr {int(round($p_width / $p_finger))}]
-    set width [expr {max($n_count * 0.475, $p_count * 0.475)}]
-    if {$mirror} {
-        set gate [expr {$x0 - 1.2}]
-        set drain [expr {$x0 - 0.6}]
-        set source [expr {$x0 + $width + 0.6}]
-    } else {
-        set source [expr {$x0 - 0.6}]
-        set drain [expr {$x0 + $width + 0.6}]
-        set gate [expr {$drain + 0.6}]
-    }
-    finger_rows ${name}_n nfet_01v8 $x0 3.5 $n_finger 0.15 $n_count 1 $source $drain $gate
-    finger_rows ${name}_p pfet_01v8 $x0 10.0 $p_finger 0.18 $p_count 1 $source $drain $gate
-    set n_bar [expr {max(0.26, $n_finger / 4.0)}]
-    set p_bar [expr {max(0.26, $p_finger / 4.0)}]
-    vertical m2 $drain [expr {3.5 + $n_bar}] [expr {10.0 + $p_bar}] 0.26
-    vertical m1 $gate [gate_y ${name}_n_0 1] [gate_y ${name}_p_0 -1] 0.23
-    vertical m2 $source 0 [expr {3.5 - $n_bar}] 0.26
-    via1 $source 0
-    vertical m2 $source [expr {10.0 - $p_bar}] 21.5 0.26
-    via1 $source 21.5
-    return [list $gate $drain $source]
-}
-
-proc input_switch {block x y} {
-    set height 43.0
-    switch_side $block P $x $y 1
-    switch_side $block N $x [expr {$y + $height}] -1
-    lassign $::switch_risers input output series_gate tap calibrate_gate
-
-    # Mode inverters
-    at $x $y
-    lassign $::switch_inverters - first_n first_p - second_n second_p
-    lassign [switch_inverter ${block}_first [expr {$calibrate_gate + 1.4}] $first_n $first_p 0] \
-        first_gate cal_b first_source
-    set second_x0 [expr {$first_gate + 2.0}]
-    lassign [switch_inverter ${block}_second $second_x0 $second_n $second_p 1] \
-        second_gate cal_d second_source
-    set width [expr {$second_source + 1.0}]
-
-    via1 $second_gate 6.5
-    horizontal m2 6.5 $cal_b $second_gate
-    vertical m2 $cal_b 11.0 16.5 0.26
-    via2 $cal_b 16.5
-    horizontal m3 16.5 $series_gate $cal_b
-    via3 $series_gate 16.5
-    via2 $cal_d 5.5
-    horizontal m3 5.5 $calibrate_gate $cal_d
-    via3 $calibrate_gate 5.5
-    vias $first_gate 7.0 1 3
-    horizontal m3 7.0 0 $first_gate
-    pin $block CAL m3 0 7.0
-
-    # Mode lines, rails and well
-    vertical m4 $series_gate 3.5 [expr {$height - 3.5}] 0.4
-    vertical m4 $calibrate_gate 3.5 [expr {$height - 3.5}] 0.4
-    ptap 0 $width 0
-    ptap 0 $width $height
-    ntap 0 $width 21.5
-    rect nwell -0.1 6.6 [expr {$width + 0.1}] [expr {$height - 6.6}]
-    pin $block VSSA m1 0.5 0
-    pin $block VDDA m1 0.5 21.5
-    set ::switch_width $width
+    # Inverters from CAL to CAL_B and on to CAL_D
+    lassign [switch_inverter ${block}_first [expr {$xs - 1.6}] 0 13.7] first_in cal_b
+    lassign [switch_inverter ${block}_second [expr {$xs + 1.6}] 1 13.7] second_in cal_d
+    via1 $cal_b $cal_b_y
+    via1 $cal_d $cal_d_y
+    via1 $second_in 13.7
+    vertical m2 $second_in 13.7 $cal_b_y 0.26
+    pin $block CAL m1 $first_in 13.7
 }
 
 # ==============================================================================
 # Slice
 # ==============================================================================
 
-# Slices stack in y and the signal runs west to east.  The tap select takes
-# all taps and selects at the west edge, beside the ladder.  Lines shared by
-# every slice run through on metal-4 buses.  The preamp sits under its input
-# switch, and the comparators stand at the east edge, beside the logic.
-set slice_height 78.4
+# Slices stack in y at the pitch of the tap select's sixteen rows, and the
+# VSSA rails along both edges are shared with the neighbours.  The tap
+# select takes every tap and select at the west edge, beside the ladder.
+# Buses of the shared lines follow, then the input switch under the preamp,
+# the string and the four comparators at the east edge, beside the logic.
+set slice_pitch  78.4
+set slice_width  110.8
+# The inputs sit between quiet lines at equal spacing, so that each sees
+# the same neighbours.
 set buses {
-    VINP   16.6
-    VINN   17.4
-    CAL    18.2
-    PD     19.0
-    VTAIL  19.8
-    REFP   20.6
-    CALP   21.4
-    CALN   22.2
-    OUTP   23.0
-    OUTN   23.8
+    CAL    {24.1  0.4}
+    PD     {25.0  0.4}
+    VINP   {26.2  1.0}
+    VINN   {27.7  1.0}
+    VTAIL  {28.9  0.4}
+    VGATE  {29.8  0.4}
 }
-set preamp_at  {25.0 3.225}
-set switch_at  {25.0 32.4}
-set string_at  {55.0 3.0}
-set compare_at {77.4 3.355}
+set ring_west    31.0
+set ring_east    76.5
+set centre_x     44.0
+set preamp_y     31.0
+set inp_riser    34.0
+set inn_riser    54.0
+set string_x     56.0
+set n_string_x   67.0
+set output_y     60.5
+set input_step   2.55
+set compare_ring 77.7
+set compare_x    81.4
+set compare_east 110.0
 
-proc bus {net} { dict get $::buses $net }
+proc bus {net} { lindex [dict get $::buses $net] 0 }
 
-# Bus to a point on metal 3
-proc from_bus {net y x {down 2}} {
+# Bus down to metal 3 and along to a point
+proc from_bus {net y x {down 3}} {
     at 0 0
     via3 [bus $net] $y
     horizontal m3 $y [bus $net] $x
-    vias $x $y $down 3
+    if {$down < 3} { vias $x $y $down 3 }
 }
 
 cellname rename (UNNAMED) slice
 load slice
-lassign $preamp_at  preamp_x preamp_y
-lassign $switch_at  switch_x switch_y
-lassign $string_at  string_x string_y
-lassign $compare_at compare_x compare_y
 
 # ------------------------------------------------------------------------------
 # Blocks
 # ------------------------------------------------------------------------------
 
 tap_select taps 0 0
-preamp pre $preamp_x $preamp_y
-input_switch switch $switch_x $switch_y
+preamp pre $centre_x $preamp_y
+input_switch switch $centre_x
 
-# Comparators are not flipped, so that every input pair sees the same
-# surroundings; each stands at the height of its taps on the string.
-set level 0
-foreach index {2 1 3 0} {
-    comparator comp$index $compare_x [expr {$compare_y + 11.0 * $level}]
-    incr level
+# Comparators by level from the bottom, each at a quarter of the pitch and
+# never flipped, so that every input pair sees the same surroundings
+set levels {0 2 1 3}
+set quarter_pitch [expr {$slice_pitch / 4.0}]
+foreach index $levels level {0 1 2 3} {
+    set level_y($index) [expr {$level * $quarter_pitch}]
+    comparator comp$index $compare_x $level_y($index)
 }
-foreach {side net dx dy} {P INP 0 0 N INN 1.6 2.55} {
+set tap_stubs {19.2 16.9 17.4 13.6}
+foreach {side net x dy stubs} [list P INP $string_x 0 {0 0 0 0} N INN $n_string_x $input_step $tap_stubs] {
     set targets {}
-    foreach index {0 1 2 3} {
-        lappend targets [expr {$compare_x - 0.6}] [pin_y comp$index $net]
-    }
-    string_side string $side [expr {$string_x + $dx}] [expr {$string_y + $dy}] $targets
+    foreach index {0 1 2 3} { lappend targets [pin_y comp$index $net] }
+    string_side string $side $x $dy $output_y $targets $stubs
 }
 
 # ------------------------------------------------------------------------------
-# Wiring between blocks
+# Guard rings
 # ------------------------------------------------------------------------------
 
+# One around the front end and string, one around the comparators.  Their
+# sides along the edges are shared with the slices above and below.
 at 0 0
-foreach net {VINP VINN CAL PD VTAIL} { vertical m4 [bus $net] 0 $slice_height 0.4 }
-
-# References
-via3 $tap_refp_x 14.7
-horizontal m3 14.7 $tap_refp_x [bus REFP]
-via3 [bus REFP] 14.7
-vertical m4 [bus REFP] 14.7 [pin_y pre REFP] 0.4
-from_bus REFP [pin_y pre REFP] [expr {$preamp_x - 0.3}]
-horizontal m2 [pin_y pre REFP] [expr {$preamp_x - 0.3}] $preamp_x
-via3 $tap_refn_x [pin_y pre REFN]
-horizontal m3 [pin_y pre REFN] $tap_refn_x [expr {$preamp_x - 0.3}]
-via2 [expr {$preamp_x - 0.3}] [pin_y pre REFN]
-horizontal m2 [pin_y pre REFN] [expr {$preamp_x - 0.3}] $preamp_x
-
-# Inputs, mode and bias
-from_bus VINP [expr {$switch_y + 4.0}] [pin_x switch INP]
-from_bus VINN [expr {$switch_y + 39.0}] [pin_x switch INN]
-from_bus CAL [pin_y switch CAL] $switch_x 3
-from_bus VTAIL [pin_y pre VTAIL] [expr {$preamp_x + 0.7}] 1
-from_bus PD [expr {$preamp_y + 3.0}] [pin_x pre PD]
-vertical m2 [pin_x pre PD] [expr {$preamp_y + 3.0}] [pin_y pre PD] 0.26
-via1 [pin_x pre PD] [pin_y pre PD]
-
-# Calibration taps on tap-select rails
-foreach {net rail y} [list CALP 44.1 [expr {$switch_y + 8.2}] CALN 68.6 [expr {$switch_y + 34.8}]] {
-    horizontal m3 $rail 0 [bus $net]
-    via3 [bus $net] $rail
-    vertical m4 [bus $net] $y $rail 0.4
-    from_bus $net $y [pin_x switch $net]
+foreach y [list 0 $slice_pitch] {
+    ptap_strip [expr {$tap_width - 1.0}] $y $ring_east $y
+    ptap_strip $compare_ring $y $compare_east $y
+}
+foreach x [list $ring_west $ring_east $compare_ring $compare_east] {
+    ptap_strip $x 0 $x $slice_pitch
 }
 
-# Switch to preamp
-foreach {net input y} [list OUTP INP [expr {$switch_y + 12.0}] OUTN INN [expr {$switch_y + 31.0}]] {
-    via2 [pin_x switch $net] $y
-    horizontal m3 $y [bus $net] [pin_x switch $net]
-    via3 [bus $net] $y
-    vertical m4 [bus $net] [pin_y pre $input] $y 0.4
-    vias [bus $net] [pin_y pre $input] 2 4
-    horizontal m2 [pin_y pre $input] [bus $net] $preamp_x
+# ------------------------------------------------------------------------------
+# Shared lines
+# ------------------------------------------------------------------------------
+
+dict for {net spec} $buses {
+    lassign $spec x width
+    vertical m4 $x 0 $slice_pitch $width
 }
 
-# Preamp to string
-foreach {net side y} {OUTP P 16.5 OUTN N 17.5} {
-    set a [pin_x string A$side]
-    via2 [pin_x pre $net] $y
-    horizontal m3 $y [pin_x pre $net] $a
-    via2 $a $y
-    vertical m2 $a [pin_y string A$side] $y 0.26
-    via1 $a [pin_y string A$side]
+# Inputs and the gate drive
+from_bus VINP 2.3 [pin_x switch VINP]
+via2 [pin_x switch VINP] 2.3
+vertical m2 [pin_x switch VINP] 2.3 3.8 0.26
+from_bus VINN 1.5 [pin_x switch VINN]
+via2 [pin_x switch VINN] 1.5
+vertical m2 [pin_x switch VINN] 1.5 3.8 0.26
+from_bus VGATE [pin_y switch VGATE] [pin_x switch VGATE] 1
+
+# Mode line, bias and power-down
+from_bus CAL 13.7 [expr {$ring_west + 2.5}]
+vias [expr {$ring_west + 2.5}] 13.7 1 3
+horizontal m1 13.7 [expr {$ring_west + 2.5}] [pin_x switch CAL] 0.23
+from_bus VTAIL [pin_y pre VTAIL] [pin_x pre VTAIL] 1
+from_bus PD [pin_y pre PD] [pin_x pre PD] 1
+
+# Calibration levels enter on tap-select rails
+foreach {net y} {CALP 14.7 CALN 9.8} {
+    horizontal m3 $y 0 [pin_x switch $net]
 }
 
-# String to comparators
+# Switch outputs to the preamp.  INN's riser runs on to pair A's height,
+# as far as INP's.
+horizontal m2 6.2 $inp_riser [column switch_seriesP 7]
+horizontal m2 6.2 [column switch_seriesN 1] $inn_riser
+horizontal m2 16.0 $inp_riser [pin_x switch OUTP]
+horizontal m2 16.0 [pin_x switch OUTN] $inn_riser
+vertical m2 $inp_riser 6.05 [expr {[pin_y pre INP] + 0.15}] 0.3
+vertical m2 $inn_riser 6.05 [expr {[pin_y pre INP] + 0.15}] 0.3
+horizontal m2 [pin_y pre INP] $inp_riser [pin_x pre INP]
+horizontal m2 [pin_y pre INN] [pin_x pre INN] $inn_riser
+
+# References from the tap select, REFN across the preamp on metal 4
+set refp_y [pin_y pre REFP]
+set refn_y [pin_y pre REFN]
+via3 $tap_refp_x $refp_y
+horizontal m3 $refp_y $tap_refp_x [expr {[pin_x pre CAPP] + 0.2}]
+via3 [pin_x pre CAPP] $refp_y
+set refp_drop [expr {$centre_x - 8.8}]
+via2 $refp_drop $refp_y
+horizontal m2 $refp_y $refp_drop [pin_x pre REFP]
+via3 $tap_refn_x $refn_y
+set refn_rise [expr {$centre_x - 9.6}]
+horizontal m3 $refn_y $tap_refn_x $refn_rise
+via3 $refn_rise $refn_y
+set refn_drop [expr {$centre_x + 9.4}]
+horizontal m4 $refn_y $refn_rise $refn_drop 0.4
+vias $refn_drop $refn_y 2 4
+horizontal m2 $refn_y [pin_x pre REFN] $refn_drop
+
+# Preamp outputs to the A ends of the strings.  OUTP runs on over its
+# string to the riser column, as long a run as OUTN's.
+set outp_run [expr {$output_y + 1.0}]
+horizontal m3 $outp_run [pin_x pre OUTP] [pin_x string OUTP]
+rect m3 [expr {[pin_x pre OUTP] - 0.55}] $output_y [expr {[pin_x pre OUTP] + 0.55}] [expr {$outp_run + 0.15}]
+via2 [pin_x string OUTP] $outp_run
+horizontal m3 [pin_y string AN] [pin_x pre OUTN] [pin_x string AN]
+vias [pin_x string AN] [pin_y string AN] 1 3
+
+# String taps to the comparators
 foreach index {0 1 2 3} {
-    foreach net {INP INN} {
+    foreach {side net} {P INP N INN} {
         set y [pin_y comp$index $net]
-        via2 [expr {$compare_x - 0.6}] $y
-        horizontal m2 $y [expr {$compare_x - 0.6}] $compare_x
+        set tap_x [pin_x string T$side$index]
+        horizontal m3 $y $tap_x [expr {$compare_x - 2.8}]
+        via2 [expr {$compare_x - 2.8}] $y
+        horizontal m2 $y [expr {$compare_x - 2.95}] [expr {$compare_x - 2.8}]
     }
 }
 
-# Clock and comparator supplies
-set clock_x [pin_x comp0 CLK]
-set vdda_x [expr {$compare_x + 0.5}]
-set vssa_x [expr {$compare_x + 27.4}]
-vertical m4 $clock_x $compare_y [expr {$compare_y + 42.5}] 0.4
-vertical m4 $vdda_x [expr {$compare_y + 9.5}] [expr {$compare_y + 42.5}] 0.4
-vertical m4 $vssa_x 1.0 [expr {$compare_y + 33.0}] 0.4
+# ------------------------------------------------------------------------------
+# Supplies and clock
+# ------------------------------------------------------------------------------
+
+# The straps run over the comparators' SR latches, which only hold a
+# decision.  Over the StrongARM a strap couples unequally into its two
+# sides, which moves the threshold.  Each comparator's rails drop straight
+# into the straps, and the front end returns on its own metal-3 lines, so
+# the two grounds share no metal below the straps.  The clock reaches each
+# comparator on metal 3 over its VSSA rail.
+set clock_x [expr {$compare_x + 22.3}]
+set vssa_x  [expr {$compare_x + 24.3}]
+set vdda_x  [expr {$compare_x + 26.8}]
+set straps [list VSSA $vssa_x 2.0 CLKC $clock_x 1.0 VDDA $vdda_x 2.0]
+foreach {net x width} $straps { vertical m4 $x 0 $slice_pitch $width }
 foreach index {0 1 2 3} {
-    vias $clock_x [pin_y comp$index CLK] 1 4
-    vias $vssa_x [pin_y comp$index VSSA] 1 4
-    vias $vdda_x [pin_y comp$index VDDA] 1 4
+    set y $level_y($index)
+    via_tower [expr {$vssa_x - 0.6}] [expr {$y - 0.2}] [expr {$vssa_x + 0.6}] [expr {$y + 0.2}] 1 4
+    via_tower [expr {$vdda_x - 0.6}] [expr {$y + 9.3}] [expr {$vdda_x + 0.6}] [expr {$y + 9.7}] 1 4
+    set pin_x [pin_x comp$index CLK]
+    set rise [expr {$y + 3.4}]
+    horizontal m3 $y [expr {$pin_x - 0.2}] $clock_x 0.4
+    via3 $clock_x $y
+    vertical m3 $pin_x [expr {$y - 0.2}] $rise 0.4
+    vias $pin_x $rise 1 3
 }
 
-# ------------------------------------------------------------------------------
-# Supplies
-# ------------------------------------------------------------------------------
-
-# VSSA along the bottom edge, VDDA above the preamp
-set vdda_y 29.4
-horizontal m3 1.0 15.0 $vssa_x
-via2 15.0 1.0
-via3 $vssa_x 1.0
-vertical m1 [expr {$preamp_x + 0.3}] 1.0 $preamp_y
-vias [expr {$preamp_x + 0.3}] 1.0 1 3
-set switch_vssa [expr {$switch_x + $switch_width - 0.5}]
-vertical m4 $switch_vssa 1.0 [expr {$switch_y + 43.0}] 0.4
-via3 $switch_vssa 1.0
-vias $switch_vssa $switch_y 1 4
-vias $switch_vssa [expr {$switch_y + 43.0}] 1 4
-
-horizontal m3 $vdda_y 14.2 $vdda_x
-via2 14.2 $vdda_y
-via3 $vdda_x $vdda_y
-vias [expr {$preamp_x + 18.0}] $vdda_y 1 3
-vertical m1 [expr {$preamp_x + 18.0}] $vdda_y [pin_y pre VDDA]
-set switch_vdda [expr {$switch_x - 0.5}]
-via3 $switch_vdda $vdda_y
-vertical m4 $switch_vdda $vdda_y [expr {$switch_y + 21.5}] 0.4
-vias $switch_vdda [expr {$switch_y + 21.5}] 1 4
-horizontal m1 [expr {$switch_y + 21.5}] [expr {$switch_vdda - 0.2}] $switch_x 0.7
+# Front-end returns, also taking the tap select's and switch's rails
+set vssa_y [pin_y pre VSSA]
+set vdda_y [pin_y pre VDDA]
+horizontal m3 $vssa_y [expr {$tap_width - 0.8}] [expr {$vssa_x + 1.0}] 1.0
+horizontal m3 $vdda_y [expr {$tap_width - 1.6}] [expr {$vdda_x + 1.0}] 1.0
+via_block 3 [expr {$vssa_x - 0.8}] [expr {$vssa_y - 0.4}] [expr {$vssa_x + 0.8}] [expr {$vssa_y + 0.4}]
+via_block 3 [expr {$vdda_x - 0.8}] [expr {$vdda_y - 0.4}] [expr {$vdda_x + 0.8}] [expr {$vdda_y + 0.4}]
+via2 [expr {$tap_width - 0.6}] $vssa_y
+via2 [expr {$tap_width - 1.4}] $vdda_y
+horizontal m3 19.0 [expr {$tap_width - 1.4}] [expr {$ring_west + 5.0}]
+via2 [expr {$tap_width - 1.4}] 19.0
+vias [expr {$ring_west + 5.0}] 19.0 1 3
+horizontal m1 9.3 $ring_west [expr {$centre_x - 8.5}] 0.7
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
 for {set row 0} {$row < 16} {incr row} {
-    foreach net [list TP$row TN$row SEL$row] { port $net m3 [pin_x taps $net] [pin_y taps $net] }
+    foreach net [list TP$row TN$row SEL$row] { port $net m3 w 0 [pin_y taps $net] }
 }
-port CALP m3 0 44.1
-port CALN m3 0 68.6
-foreach net {VINP VINN CAL PD VTAIL} { port $net m4 [bus $net] [expr {$slice_height - 0.4}] }
-port CLKC m4 $clock_x [expr {$compare_y + 42.0}]
-port OUTP m2 [pin_x pre OUTP] [pin_y pre OUTP]
-port OUTN m2 [pin_x pre OUTN] [pin_y pre OUTN]
-port BP m1 [pin_x string BP] [pin_y string BP]
-port BN m1 [pin_x string BN] [pin_y string BN]
+port CALP m3 w 0 14.7
+port CALN m3 w 0 9.8
+foreach {net spec} $buses {
+    foreach {side y} [list s 0 n $slice_pitch] { port $net m4 $side [lindex $spec 0] $y }
+}
+foreach {net x width} $straps {
+    foreach {side y} [list s 0 n $slice_pitch] { port $net m4 $side $x $y }
+}
+foreach side {P N} {
+    port OUT$side m2 n [pin_x string OUT$side] $slice_pitch
+    port B$side m2 s [pin_x string B$side] 0
+}
 foreach index {0 1 2 3} {
-    port THERM$index m2 [expr {[pin_x comp$index OUT] - 0.2}] [pin_y comp$index OUT]
+    set y [pin_y comp$index OUT]
+    horizontal m2 $y [pin_x comp$index OUT] $slice_width
+    port THERM$index m2 e $slice_width $y
 }
-port VDDA m3 16.0 $vdda_y
-port VSSA m3 16.0 1.0
 
 # ------------------------------------------------------------------------------
 # Output

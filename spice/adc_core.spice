@@ -42,45 +42,63 @@ xladder VREFH VREFL T128 T127 T126 T125 T124 T123 T122 T121 T120 T119 T118 T117 
 xbias IBIAS NBIAS PD VDDA_BIAS VSSA bias
 xloop T72 T56 T64 T96 T32 NBIAS VTAIL PD VDDA_LOOP VSSA gain_loop
 xclock CLK PD CLKC CLKL VDDA_CLOCK VSSA clock_driver
+xboost CLK PD CAL VGATE VDDA_CLOCK VSSA boost
 
 * ------------------------------------------------------------------------------
 * Preamp array, P0 at T2 to P7 at T30, with the end dummies
 * ------------------------------------------------------------------------------
 
-xdbot VINP VINN T0 T127 T1 T127 CAL VTAIL PD CLKC OUTPD OUTND OUTP0 OUTN0 THERM1 VDDA_DUMMIES VSSA dummy_bottom
+xdbot VINP VINN T0 T127 T1 T127 CAL VGATE VTAIL PD CLKC_DBOT OUTPD OUTND OUTP0 OUTN0 THERM1 VDDA_DUMMIES VSSA dummy_bottom
 xp0 VINP VINN T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 T113 T114 T115 T116 T117 T118
 + T119 T120 T121 T122 T123 T124 T125 T126 T127 T128 SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8
-+ SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 T9 T120 CAL VTAIL PD CLKC OUTP0 OUTN0 OUTP1 OUTN1 THERM5
++ SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 T9 T120 CAL VGATE VTAIL PD CLKC_P0 OUTP0 OUTN0 OUTP1 OUTN1 THERM5
 + THERM4 THERM3 THERM2 VDDA_SLICES VSSA slice_schematic
 xp1 VINP VINN T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T97 T98 T99 T100 T101
 + T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 SEL31 SEL30 SEL29 SEL28 SEL27 SEL26 SEL25
-+ SEL24 SEL23 SEL22 SEL21 SEL20 SEL19 SEL18 SEL17 SEL16 T25 T104 CAL VTAIL PD CLKC OUTP1 OUTN1 OUTP2
++ SEL24 SEL23 SEL22 SEL21 SEL20 SEL19 SEL18 SEL17 SEL16 T25 T104 CAL VGATE VTAIL PD CLKC_P1 OUTP1 OUTN1 OUTP2
 + OUTN2 THERM9 THERM8 THERM7 THERM6 VDDA_SLICES VSSA slice_schematic
 xp2 VINP VINN T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T81 T82 T83 T84 T85
 + T86 T87 T88 T89 T90 T91 T92 T93 T94 T95 T96 SEL47 SEL46 SEL45 SEL44 SEL43 SEL42 SEL41 SEL40 SEL39
-+ SEL38 SEL37 SEL36 SEL35 SEL34 SEL33 SEL32 T41 T88 CAL VTAIL PD CLKC OUTP2 OUTN2 OUTP3 OUTN3
++ SEL38 SEL37 SEL36 SEL35 SEL34 SEL33 SEL32 T41 T88 CAL VGATE VTAIL PD CLKC_P2 OUTP2 OUTN2 OUTP3 OUTN3
 + THERM13 THERM12 THERM11 THERM10 VDDA_SLICES VSSA slice_schematic
 xp3 VINP VINN T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T65 T66 T67 T68 T69
 + T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80 SEL63 SEL62 SEL61 SEL60 SEL59 SEL58 SEL57 SEL56 SEL55
-+ SEL54 SEL53 SEL52 SEL51 SEL50 SEL49 SEL48 T57 T72 CAL VTAIL PD CLKC OUTP3 OUTN3 OUTP4 OUTN4
-+ THERM17 THERM16 THERM15 THERM14 VDDA_SLICES VSSA slice
++ SEL54 SEL53 SEL52 SEL51 SEL50 SEL49 SEL48 T57 T72 CAL VGATE VTAIL PD CLKC_P3 OUTP3 OUTN3 OUTP4 OUTN4
++ THERM17 THERM16 THERM15 THERM14 VDDA_SLICES VSSA slice_schematic
 xp4 VINP VINN T79 T78 T77 T76 T75 T74 T73 T72 T71 T70 T69 T68 T67 T66 T65 T64 T49 T50 T51 T52 T53
 + T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 T64 SEL79 SEL78 SEL77 SEL76 SEL75 SEL74 SEL73 SEL72 SEL71
-+ SEL70 SEL69 SEL68 SEL67 SEL66 SEL65 SEL64 T72 T55 CAL VTAIL PD CLKC OUTP4 OUTN4 OUTP5 OUTN5
++ SEL70 SEL69 SEL68 SEL67 SEL66 SEL65 SEL64 T72 T55 CAL VGATE VTAIL PD CLKC_P4 OUTP4 OUTN4 OUTP5 OUTN5
 + THERM21 THERM20 THERM19 THERM18 VDDA_SLICES VSSA slice_schematic
 xp5 VINP VINN T95 T94 T93 T92 T91 T90 T89 T88 T87 T86 T85 T84 T83 T82 T81 T80 T33 T34 T35 T36 T37
 + T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 SEL95 SEL94 SEL93 SEL92 SEL91 SEL90 SEL89 SEL88 SEL87
-+ SEL86 SEL85 SEL84 SEL83 SEL82 SEL81 SEL80 T88 T39 CAL VTAIL PD CLKC OUTP5 OUTN5 OUTP6 OUTN6
++ SEL86 SEL85 SEL84 SEL83 SEL82 SEL81 SEL80 T88 T39 CAL VGATE VTAIL PD CLKC_P5 OUTP5 OUTN5 OUTP6 OUTN6
 + THERM25 THERM24 THERM23 THERM22 VDDA_SLICES VSSA slice_schematic
 xp6 VINP VINN T111 T110 T109 T108 T107 T106 T105 T104 T103 T102 T101 T100 T99 T98 T97 T96 T17 T18
 + T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 SEL111 SEL110 SEL109 SEL108 SEL107 SEL106
-+ SEL105 SEL104 SEL103 SEL102 SEL101 SEL100 SEL99 SEL98 SEL97 SEL96 T104 T23 CAL VTAIL PD CLKC OUTP6
++ SEL105 SEL104 SEL103 SEL102 SEL101 SEL100 SEL99 SEL98 SEL97 SEL96 T104 T23 CAL VGATE VTAIL PD CLKC_P6 OUTP6
 + OUTN6 OUTP7 OUTN7 THERM29 THERM28 THERM27 THERM26 VDDA_SLICES VSSA slice_schematic
 xp7 VINP VINN T127 T126 T125 T124 T123 T122 T121 T120 T119 T118 T117 T116 T115 T114 T113 T112 T1 T2
 + T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 SEL127 SEL126 SEL125 SEL124 SEL123 SEL122 SEL121
-+ SEL120 SEL119 SEL118 SEL117 SEL116 SEL115 SEL114 SEL113 SEL112 T120 T7 CAL VTAIL PD CLKC OUTP7
++ SEL120 SEL119 SEL118 SEL117 SEL116 SEL115 SEL114 SEL113 SEL112 T120 T7 CAL VGATE VTAIL PD CLKC_P7 OUTP7
 + OUTN7 OUTPU OUTNU THERM31 THERM30 VDDA_SLICES VSSA slice_end
-xdtop VINP VINN T128 T1 T128 T0 CAL VTAIL PD OUTPU OUTNU VDDA_DUMMIES VSSA dummy_top
+xdtop VINP VINN T128 T1 T128 T0 CAL VGATE VTAIL PD OUTPU OUTNU VDDA_DUMMIES VSSA dummy_top
+
+* ------------------------------------------------------------------------------
+* Comparator clock strap
+* ------------------------------------------------------------------------------
+* CLKC runs up the column on the slices' 1 um metal 4 strap, fed at its middle
+* between P3 and P4.  Each slice pitch of 78.4 um is 3.7 ohm; the strap's
+* capacitance is in the slices' wire loads.
+
+rclkc_dbot CLKC_DBOT CLKC_P0   3.7
+rclkc_p0   CLKC_P0   CLKC_P1   3.7
+rclkc_p1   CLKC_P1   CLKC_P2   3.7
+rclkc_p2   CLKC_P2   CLKC_P3   3.7
+rclkc_p3   CLKC_P3   CLKC      1.85
+rclkc_p4   CLKC      CLKC_P4   1.85
+rclkc_p5   CLKC_P4   CLKC_P5   3.7
+rclkc_p6   CLKC_P5   CLKC_P6   3.7
+rclkc_p7   CLKC_P6   CLKC_P7   3.7
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -91,6 +109,7 @@ cwire_vinn  VINN  VSSA 60f
 cwire_vtail VTAIL VSSA 50f
 cwire_clkc  CLKC  VSSA 80f
 cwire_cal   CAL   VSSA 30f
+cwire_vgate VGATE VSSA 60f
 cwire_pd    PD    VSSA 30f
 cwire_t0    T0    VSSA 4f
 cwire_t1    T1    VSSA 4f

@@ -6,10 +6,10 @@
 * string's direct tap at the dummy is left open, since no comparator sits at
 * -16 LSB.
 
-.subckt dummy_bottom VINP VINN REFP REFN CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN
+.subckt dummy_bottom VINP VINN REFP REFN CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN
 + THERM0 VDDA VSSA
 
-xswitch VINP VINN CALP CALN CAL INP INN VDDA VSSA input_switch
+xswitch VINP VINN CALP CALN CAL VGATE INP INN VDDA VSSA input_switch
 xpreamp INP INN REFP REFN OUTP OUTN VTAIL PD VDDA VSSA preamp
 xstring OUTP OUTN BP BN CP1 CP0 CN1 CN0 VSSA half_string
 xcomp0 CP1 CN1 CLKC THERM0 THERMB0 VDDA VSSA comparator

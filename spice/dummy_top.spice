@@ -3,9 +3,9 @@
 * ==============================================================================
 * Wire capacitors marked "wire" are estimated wire loads, not extracted.
 
-.subckt dummy_top VINP VINN REFP REFN CALP CALN CAL VTAIL PD OUTP OUTN VDDA VSSA
+.subckt dummy_top VINP VINN REFP REFN CALP CALN CAL VGATE VTAIL PD OUTP OUTN VDDA VSSA
 
-xswitch VINP VINN CALP CALN CAL INP INN VDDA VSSA input_switch
+xswitch VINP VINN CALP CALN CAL VGATE INP INN VDDA VSSA input_switch
 xpreamp INP INN REFP REFN OUTP OUTN VTAIL PD VDDA VSSA preamp
 
 cwire_inp   INP    VSSA 10f

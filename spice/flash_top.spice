@@ -3,8 +3,11 @@
 * ==============================================================================
 * The logic runs in ngspice through d_cosim behind the bridges of logic_cosim.
 * Its outputs move after the latest clock-to-output delay that OpenSTA gives
-* for the routed logic (3.66 ns at ss_n40C_1v60, 1.71 ns at tt_025C_1v80,
-* 1.12 ns at ff_n40C_1v95), picked by the corner's supply.
+* for the routed logic with the Liberty of the run's process and temperature:
+* 3.66 ns at ss_n40C_1v60, 1.71 ns at tt_025C_1v80 and 1.15 ns at
+* ff_100C_1v95.  The process is read from the kit's oxide thickness parameter.
+* The project's ss corners lie at 0 C, nearer -40 C than 100 C, and its ff
+* corners at 85 C.
 
 .subckt flash_top VDDA VSSA VINP VINN VREFH VREFL IBIAS CLK PD RST_N CAL_START CODE4 CODE3 CODE2
 + CODE1 CODE0 CAL_DONE TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24 TRIM23 TRIM22 TRIM21
@@ -38,5 +41,5 @@ xlogic CLKL RST_N PD CAL_START THERM31 THERM30 THERM29 THERM28 THERM27 THERM26 T
 + SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TRIM26 TRIM25
 + TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11
 + TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA logic_cosim vdd={vdd}
-+ delay={vdd < 1.7 ? 3.7n : (vdd > 1.9 ? 1.1n : 1.7n)}
++ delay={sw_tox_lv_corner > 4.2e-9 ? 3.66n : (sw_tox_lv_corner < 4.1e-9 ? 1.15n : 1.71n)}
 .ends flash_top

@@ -13,12 +13,12 @@
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
-+ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
 xbody VINP VINN
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
-+ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
 + INP INN REFP REFN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0
 + slice_body
 .ends slice
@@ -31,43 +31,46 @@ xbody VINP VINN
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
-+ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
 xbody VINP VINN
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
-+ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
 + INP INN REFP REFN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0
 + slice_body
 
 * Wire loads from the drawn slice's capacitance-only extraction, each net's
 * total with its couplings taken to VSSA
-cwire_vinp   VINP   VSSA 62f
-cwire_vinn   VINN   VSSA 66f
-cwire_inp    INP    VSSA 63f
-cwire_inn    INN    VSSA 64f
-cwire_refp   REFP   VSSA 66f
-cwire_refn   REFN   VSSA 62f
-cwire_outp   OUTP   VSSA 23f
-cwire_outn   OUTN   VSSA 23f
-cwire_cp0    CP0    VSSA 5.8f
-cwire_cn0    CN0    VSSA 5.6f
-cwire_cp1    CP1    VSSA 5.6f
-cwire_cn1    CN1    VSSA 5.2f
-cwire_cp2    CP2    VSSA 5.1f
-cwire_cn2    CN2    VSSA 4.8f
-cwire_cp3    CP3    VSSA 5.2f
-cwire_cn3    CN3    VSSA 5.1f
-cwire_th0    THERM0 VSSA 3.9f
-cwire_th1    THERM1 VSSA 3.9f
-cwire_th2    THERM2 VSSA 4.0f
-cwire_th3    THERM3 VSSA 3.9f
-cwire_clkc   CLKC   VSSA 15f
-cwire_vtail  VTAIL  VSSA 24f
-cwire_cal    CAL    VSSA 24f
-cwire_pd     PD     VSSA 20f
-cwire_calp   CALP   VSSA 12f
-cwire_caln   CALN   VSSA 10f
+cwire_vinp   VINP   VSSA 26f
+cwire_vinn   VINN   VSSA 27f
+cwire_inp    INP    VSSA 21f
+cwire_inn    INN    VSSA 20f
+cwire_refp   REFP   VSSA 100f
+cwire_refn   REFN   VSSA 98f
+cwire_outp   OUTP   VSSA 32f
+cwire_outn   OUTN   VSSA 33f
+cwire_bp     BP     VSSA 2.7f
+cwire_bn     BN     VSSA 3.1f
+cwire_cp0    CP0    VSSA 8.3f
+cwire_cn0    CN0    VSSA 8.2f
+cwire_cp1    CP1    VSSA 6.9f
+cwire_cn1    CN1    VSSA 6.9f
+cwire_cp2    CP2    VSSA 6.6f
+cwire_cn2    CN2    VSSA 6.6f
+cwire_cp3    CP3    VSSA 6.2f
+cwire_cn3    CN3    VSSA 6.2f
+cwire_th0    THERM0 VSSA 4.4f
+cwire_th1    THERM1 VSSA 4.4f
+cwire_th2    THERM2 VSSA 4.4f
+cwire_th3    THERM3 VSSA 4.4f
+cwire_clkc   CLKC   VSSA 30f
+cwire_vtail  VTAIL  VSSA 37f
+cwire_cal    CAL    VSSA 15f
+cwire_vgate  VGATE  VSSA 23f
+cwire_pd     PD     VSSA 17f
+cwire_calp   CALP   VSSA 8.7f
+cwire_caln   CALN   VSSA 9.4f
 .ends slice_schematic
 
 * ------------------------------------------------------------------------------
@@ -78,12 +81,12 @@ cwire_caln   CALN   VSSA 10f
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
-+ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
++ CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN THERM3 THERM2 THERM1 THERM0 VDDA VSSA
 + INP INN REFP REFN CP3 CP2 CP1 CP0 CN3 CN2 CN1 CN0
 
 * Front end
 
-xswitch VINP VINN CALP CALN CAL INP INN VDDA VSSA input_switch
+xswitch VINP VINN CALP CALN CAL VGATE INP INN VDDA VSSA input_switch
 xtaps TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0

@@ -7,13 +7,13 @@
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
-+ CALP CALN CAL VTAIL PD CLKC OUTP OUTN BP BN THERM1 THERM0 VDDA VSSA
++ CALP CALN CAL VGATE VTAIL PD CLKC OUTP OUTN BP BN THERM1 THERM0 VDDA VSSA
 
 * ------------------------------------------------------------------------------
 * Front end
 * ------------------------------------------------------------------------------
 
-xswitch VINP VINN CALP CALN CAL INP INN VDDA VSSA input_switch
+xswitch VINP VINN CALP CALN CAL VGATE INP INN VDDA VSSA input_switch
 xtaps TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0

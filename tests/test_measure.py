@@ -154,3 +154,38 @@ def test_half_scale_tone_loses_6_db():
 def test_sndr_refuses_a_tone_at_or_above_nyquist():
     with pytest.raises(ValueError):
         measure.sndr_db(quantised_tone(15.9), 32)
+
+
+# ------------------------------------------------------------------------------
+# Fitted amplitude and harmonics
+# ------------------------------------------------------------------------------
+
+def record(count=128, cycles=61, amplitude=12.0, second=0.0, third=0.0):
+    phase = 2 * np.pi * cycles * np.arange(count) / count + 0.7
+    return 16 + amplitude * (np.sin(phase) + second * np.sin(2 * phase) + third * np.sin(3 * phase))
+
+
+def test_harmonics_fold_about_nyquist():
+    assert measure.tone_bin(128, 61, 1) == 61
+    assert measure.tone_bin(128, 61, 2) == 6
+    assert measure.tone_bin(128, 61, 3) == 55
+
+
+def test_amplitude_of_a_fitted_sine():
+    assert measure.tone_amplitude(record(amplitude=12.0), 61) == pytest.approx(12.0, rel=1e-9)
+    assert measure.tone_amplitude(record(amplitude=6.0), 61) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_second_and_third_harmonics_are_told_apart():
+    codes = record(second=0.01, third=0.1)
+    assert measure.harmonic_dbc(codes, 61, 3) == pytest.approx(-20.0, abs=1e-6)
+    assert measure.harmonic_dbc(codes, 61, 2) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_harmonic_refuses_the_fundamental_and_a_short_record():
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(record(), 61, 1)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(record(count=64, cycles=16), 16, 4)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(record(count=4, cycles=1), 1)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_power.py  power bench figures from synthetic two-tone runs
+# test_power.py  power bench figures from synthetic near-Nyquist records
 # ==============================================================================
 
 import numpy as np
@@ -10,11 +10,9 @@ from flash5.waveforms import BenchError
 
 VDD, LSB, PERIOD = 1.8, 31.25e-3, 5e-9
 STEP = 0.05e-9
-COUNT, CYCLES, CYCLES_LOW = 32, 15, 1
+COUNT, CYCLES = 128, 61
 T_START = 118.5e-9
-T_SWITCH = T_START + COUNT * PERIOD
-T_LOW = T_START + (COUNT + 4) * PERIOD
-T_STOP = T_LOW + (COUNT + 4) * PERIOD
+T_STOP = T_START + (COUNT + 3) * PERIOD
 AMPLITUDE_LSB = 15.36
 
 
@@ -23,20 +21,19 @@ def no_sta(monkeypatch):
     monkeypatch.setattr(logic, "power_mw", lambda rate, folder: 1.0)
 
 
-def tone(moments):
-    """The bench's input: the near-Nyquist tone, then the low tone from T_SWITCH on."""
-    near = np.sin(2 * np.pi * CYCLES / COUNT / PERIOD * moments)
-    low = np.sin(2 * np.pi * CYCLES_LOW / COUNT / PERIOD * (moments - 1e-9))
-    return AMPLITUDE_LSB * np.where(moments < T_SWITCH, near, low)
+def tone(moments, gain=1.0, third=0.0):
+    """The bench's input in LSB, with a gain and a third harmonic of the given share."""
+    phase = 2 * np.pi * CYCLES / COUNT / PERIOD * moments
+    return AMPLITUDE_LSB * gain * (np.sin(phase) + third * np.sin(3 * phase))
 
 
-def power_run(folder, late=lambda edge, level: 0.0, schedule=None, stop=T_STOP, vdda_current=-5e-3):
-    """An ideal 5-bit converter on the bench's two tones; late(edge, level) delays a sample in seconds."""
+def power_run(folder, stop=T_STOP, vdda_current=-5e-3, gain=1.0, third=0.0, schedule=None, stuck=False):
+    """An ideal 5-bit converter on the bench's tone, sampled at the clock's rising edges."""
     time = np.arange(0, stop, STEP)
     edges = 1e-9 + PERIOD * np.arange(int((stop - 1e-9) / PERIOD) + 1)
-    levels = tone(edges)
-    moments = np.array([edge + late(edge, level) for edge, level in zip(edges, levels)])
-    codes = np.clip(np.floor(tone(moments) + 16), 0, 31).astype(int)
+    codes = np.clip(np.floor(tone(edges, gain, third) + 16), 0, 31).astype(int)
+    if stuck:
+        codes[:] = 0
 
     held = np.zeros_like(time, dtype=int)
     for index in range(edges.size - 2):
@@ -48,28 +45,22 @@ def power_run(folder, late=lambda edge, level: 0.0, schedule=None, stop=T_STOP, 
     np.savetxt(folder / "power.txt", np.column_stack([part for column in columns for part in (time, column)]),
                fmt="%.9e")
 
-    values = dict(t_start=T_START, t_low=T_LOW, samples=COUNT, cycles=CYCLES, cycles_low=CYCLES_LOW, lsb=LSB,
-                  vdd=VDD)
+    values = dict(t_start=T_START, samples=COUNT, cycles=CYCLES, lsb=LSB, vdd=VDD)
     values.update(schedule or {})
     (folder / "schedule.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     (folder / "run.log").write_text(f"vdda_a = {vdda_current}\nvrefh_a = -30e-6\nvrefl_a = 30e-6\n"
                                     "ibias_a = 20e-6\nibias_v = 0.7\n")
 
 
-def level_dependent(first, last, longest):
-    """A sampling delay that grows with the square of the level up to 'longest', inside [first, last)."""
-    return lambda edge, level: longest * (level / AMPLITUDE_LSB) ** 2 if first <= edge < last else 0.0
-
-
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_ideal_converter_gives_both_tones_the_same_sndr(tmp_path, no_sta):
+def test_ideal_converter(tmp_path, no_sta):
     power_run(tmp_path)
     found = power.figures(tmp_path)
-    assert found["sndr_db"] == pytest.approx(29.73, abs=0.05)
-    assert found["sndr_low_db"] == pytest.approx(found["sndr_db"], abs=1e-9)
+    assert found["sndr_db"] == pytest.approx(31.7, abs=0.2)
+    assert found["amplitude_lsb"] == pytest.approx(AMPLITUDE_LSB, abs=0.1)
     assert found["code_low"] == 0 and found["code_high"] == 31
 
 
@@ -84,50 +75,40 @@ def test_power_is_taken_from_the_sources_and_the_logic(tmp_path, no_sta):
     assert power.figures(tmp_path)["vdda_mw"] == pytest.approx(18.0)
 
 
-# ------------------------------------------------------------------------------
-# Each record on its own
-# ------------------------------------------------------------------------------
-
-def test_the_same_delay_costs_more_near_nyquist(tmp_path, no_sta):
-    power_run(tmp_path, late=level_dependent(0, T_STOP, 0.5e-9))
+def test_a_lost_amplitude_is_read_and_costs_sndr(tmp_path, no_sta):
+    power_run(tmp_path, gain=0.6)
     found = power.figures(tmp_path)
-    assert found["sndr_db"] < found["sndr_low_db"] - 6
+    assert found["amplitude_lsb"] == pytest.approx(0.6 * AMPLITUDE_LSB, abs=0.15)
+    assert found["sndr_db"] < 28.5
 
 
-def test_dynamic_error_in_the_near_nyquist_record_only(tmp_path, no_sta):
-    power_run(tmp_path, late=level_dependent(T_START, T_SWITCH, 0.5e-9))
+def test_a_third_harmonic_is_read_as_hd3_not_hd2(tmp_path, no_sta):
+    power_run(tmp_path, third=0.05)
     found = power.figures(tmp_path)
-    assert found["sndr_db"] < 23
-    assert found["sndr_low_db"] == pytest.approx(29.73, abs=0.05)
-
-
-def test_dynamic_error_in_the_low_record_only(tmp_path, no_sta):
-    power_run(tmp_path, late=level_dependent(T_LOW, T_STOP, 7.5e-9))
-    found = power.figures(tmp_path)
-    assert found["sndr_low_db"] < 23
-    assert found["sndr_db"] == pytest.approx(29.73, abs=0.05)
+    assert found["hd3_dbc"] == pytest.approx(20 * np.log10(0.05), abs=1.5)
+    assert found["hd2_dbc"] < found["hd3_dbc"] - 10
 
 
 # ------------------------------------------------------------------------------
 # Runs that cannot be measured
 # ------------------------------------------------------------------------------
 
-def test_a_run_that_stops_inside_the_low_record_fails(tmp_path, no_sta):
-    power_run(tmp_path, stop=T_LOW + 20 * PERIOD)
+def test_a_run_that_stops_inside_the_record_fails(tmp_path, no_sta):
+    power_run(tmp_path, stop=T_START + 60 * PERIOD)
     with pytest.raises(BenchError):
         power.figures(tmp_path)
 
 
-def test_a_schedule_without_the_low_record_fails(tmp_path, no_sta):
+def test_a_stuck_code_fails(tmp_path, no_sta):
+    power_run(tmp_path, stuck=True)
+    with pytest.raises(BenchError):
+        power.figures(tmp_path)
+
+
+def test_a_schedule_without_the_tone_fails(tmp_path, no_sta):
     power_run(tmp_path)
     lines = (tmp_path / "schedule.txt").read_text().splitlines()
-    (tmp_path / "schedule.txt").write_text("\n".join(line for line in lines if not line.startswith("t_low")))
-    with pytest.raises(BenchError):
-        power.figures(tmp_path)
-
-
-def test_overlapping_records_fail(tmp_path, no_sta):
-    power_run(tmp_path, schedule={"t_low": T_START + 10 * PERIOD})
+    (tmp_path / "schedule.txt").write_text("\n".join(line for line in lines if not line.startswith("cycles")))
     with pytest.raises(BenchError):
         power.figures(tmp_path)
 

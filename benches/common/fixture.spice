@@ -14,6 +14,7 @@
 .include ../../build/netlist/ladder.spice
 .include ../../build/netlist/tap_select.spice
 .include ../../build/netlist/input_switch.spice
+.include ../../build/netlist/boost.spice
 .include ../../build/netlist/preamp.spice
 .include ../../build/netlist/interp_string.spice
 .include ../../build/netlist/half_string.spice

@@ -28,6 +28,9 @@ rrefh    refh       vrefh      10        noisy=0
 vrefl    refl       0          0.75
 rrefl    refl       vrefl      10        noisy=0
 vmode    mode_s     0          0
+* Series gates at the pumped level, which the boost bench holds at or above
+* 2 vdd - 0.15 V at every corner
+vgate      vgate        0     {2*vdd - 0.15}
 rmode    mode_s     cal        100       noisy=0
 
 * Bias source of 20 uA and 1 Mohm that saturates near 1.8 V
@@ -82,7 +85,7 @@ xp3 vinp vinn t63 t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48
 + low low low low low low low sel_on low low low low low low low low
 + t57 t72 cal vtail low clkc outp3 outn3 outp4 outn4 th17 th16 th15 th14 vdda vssa slice_schematic
 
-xswitch4 vinp vinn t72 t55 cal inp4 inn4 vdda vssa input_switch
+xswitch4 vinp vinn t72 t55 cal vgate inp4 inn4 vdda vssa input_switch
 xtaps4 t79 t78 t77 t76 t75 t74 t73 t72 t71 t70 t69 t68 t67 t66 t65 t64
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 + low low low low low low low sel_on low low low low low low low low

@@ -13,11 +13,12 @@ slice bench: decision delay of the drawn slice's own comparator at 1 mV overdriv
 * edge.
 *
 * The slice stands alone, so the bench feeds it.  The ladder span of P3's
-* taps is 124 ohm segments, and the rest of the ladder and the references'
+* taps is 31 ohm segments, and the rest of the ladder and the references'
 * 10 ohm sit in the end resistors.  VTAIL comes from 20 uA into a mirror
 * that gives the gain loop's 0.72 V at tt.  BP and BN sit at P4's outputs
-* for this input at tt, on 3 kohm.  CLKC comes from 50 ohm, loaded with the
-* clock gates of the other 27 comparators.
+* for this input at tt, on 1.65 kohm.  VGATE sits at the boost block's level
+* of 2 vdd - 0.15 V, which the boost bench holds.  CLKC comes from 50 ohm,
+* loaded with the clock gates of the other 27 comparators.
 
 .param vdd       = 1.8
 .param lsb       = 31.25m
@@ -46,17 +47,18 @@ vsupply  supply  0       {vdd}
 rsupply  supply  vdda    1
 vssa     vssa    0       0
 vrefl    refl    0       0.75
-rrefl    refl    t48     5962
+rrefl    refl    t48     1498
 vrefh    refh    0       1.25
-rrefh    refh    t80     5962
+rrefh    refh    t80     1498
 ibias    0       vtail   20u
 rbias    vtail   0       1meg
 xbias    vtail   vtail   vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=0.5
 vbp      bp_s    0       1.088
-rbp      bp_s    outp4   3k
+rbp      bp_s    outp4   1.65k
 vbn      bn_s    0       1.577
-rbn      bn_s    outn4   3k
+rbn      bn_s    outn4   1.65k
 vramp    diff    pulses  pwl(0 {start} {t_settle} {start} {t_settle+t_span} {finish})
+vgate    vgate   0       {2*vdd - 0.15}
 vsteps   pulses  0       pwl(0 0 {t_up} 0 {t_up+100p} {step} {t_down} {step} {t_down+100p} 0)
 einp     inp_s   0       vol='vcm + v(diff)/2'
 einn     inn_s   0       vol='vcm - v(diff)/2'
@@ -71,38 +73,38 @@ vlow     low     0       0
 * Ladder span of P3's taps
 * ------------------------------------------------------------------------------
 
-rladder48  t48  t49  124
-rladder49  t49  t50  124
-rladder50  t50  t51  124
-rladder51  t51  t52  124
-rladder52  t52  t53  124
-rladder53  t53  t54  124
-rladder54  t54  t55  124
-rladder55  t55  t56  124
-rladder56  t56  t57  124
-rladder57  t57  t58  124
-rladder58  t58  t59  124
-rladder59  t59  t60  124
-rladder60  t60  t61  124
-rladder61  t61  t62  124
-rladder62  t62  t63  124
-rladder63  t63  t64  124
-rladder64  t64  t65  124
-rladder65  t65  t66  124
-rladder66  t66  t67  124
-rladder67  t67  t68  124
-rladder68  t68  t69  124
-rladder69  t69  t70  124
-rladder70  t70  t71  124
-rladder71  t71  t72  124
-rladder72  t72  t73  124
-rladder73  t73  t74  124
-rladder74  t74  t75  124
-rladder75  t75  t76  124
-rladder76  t76  t77  124
-rladder77  t77  t78  124
-rladder78  t78  t79  124
-rladder79  t79  t80  124
+rladder48  t48  t49  31
+rladder49  t49  t50  31
+rladder50  t50  t51  31
+rladder51  t51  t52  31
+rladder52  t52  t53  31
+rladder53  t53  t54  31
+rladder54  t54  t55  31
+rladder55  t55  t56  31
+rladder56  t56  t57  31
+rladder57  t57  t58  31
+rladder58  t58  t59  31
+rladder59  t59  t60  31
+rladder60  t60  t61  31
+rladder61  t61  t62  31
+rladder62  t62  t63  31
+rladder63  t63  t64  31
+rladder64  t64  t65  31
+rladder65  t65  t66  31
+rladder66  t66  t67  31
+rladder67  t67  t68  31
+rladder68  t68  t69  31
+rladder69  t69  t70  31
+rladder70  t70  t71  31
+rladder71  t71  t72  31
+rladder72  t72  t73  31
+rladder73  t73  t74  31
+rladder74  t74  t75  31
+rladder75  t75  t76  31
+rladder76  t76  t77  31
+rladder77  t77  t78  31
+rladder78  t78  t79  31
+rladder79  t79  t80  31
 
 * ------------------------------------------------------------------------------
 * P3 drawn and extracted, at code 8
@@ -111,7 +113,7 @@ rladder79  t79  t80  124
 xp3 vinp vinn t63 t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48
 + t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80
 + low low low low low low low sel_on low low low low low low low low
-+ t57 t72 low vtail low clkc outp3 outn3 outp4 outn4 th3 th2 th1 th0 vdda vssa slice
++ t57 t72 low vgate vtail low clkc outp3 outn3 outp4 outn4 th3 th2 th1 th0 vdda vssa slice
 
 * Each THERM drives a register input of the logic
 xread0n  th0_b   th0     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,0 +1,90 @@
+trace bench: near-Nyquist record with the input and reference nodes of the array
+* ==============================================================================
+* trace.sp  the power bench's record with inner nodes saved
+* ==============================================================================
+* Run through the sign-off tool as a bench of its own; python3 -m flash5.trace
+* FOLDER reads it.  Each mechanism of the loss is traced by running this deck
+* on a copy of the project in which that block is replaced.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../common/fixture.spice
+.option klu
+
+* ------------------------------------------------------------------------------
+* Schedule, as in the power bench
+* ------------------------------------------------------------------------------
+
+.param vdd          = 1.8
+.param vcm          = 1.0
+.param lsb          = 31.25m
+.param samples      = 128
+.param cycles       = 61
+.param f_tone       = {cycles/samples*200meg}
+.param amplitude    = 0.48
+.param t_reset      = 38.5n
+.param t_start      = 118.5n
+.param t_trims      = {t_start}
+.param t_stop       = {t_start + (samples + 3)*5n}
+.csparam t_start    = {t_start}
+.csparam samples    = {samples}
+.csparam cycles     = {cycles}
+.csparam vdd        = {vdd}
+
+vsupply  supply     0          pwl(0 0 1n 0 11n {vdd})
+rsupply  supply     vdda       1
+vtone    diff       0          sin(0 {amplitude} {f_tone} 0 0 0)
+vreset   rst_s      0          pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
+vpd      pd_s       0          0
+vstart   start_s    0          0
+
+.tran 0.1n {t_stop} 0 1n
+
+.control
+set num_threads=1
+save v(diff) v(clk) v(xflash.therm1) v(xflash.therm2) v(xflash.therm3) v(xflash.therm4)
++ v(xflash.therm5) v(xflash.therm6) v(xflash.therm7) v(xflash.therm8) v(xflash.therm9)
++ v(xflash.therm10) v(xflash.therm11) v(xflash.therm12) v(xflash.therm13) v(xflash.therm14)
++ v(xflash.therm15) v(xflash.therm16) v(xflash.therm17) v(xflash.therm18) v(xflash.therm19)
++ v(xflash.therm20) v(xflash.therm21) v(xflash.therm22) v(xflash.therm23) v(xflash.therm24)
++ v(xflash.therm25) v(xflash.therm26) v(xflash.therm27) v(xflash.therm28) v(xflash.therm29)
++ v(xflash.therm30) v(xflash.therm31) v(xflash.xcore.xp0.inp) v(xflash.xcore.xp0.inn)
++ v(xflash.xcore.xp0.refp) v(xflash.xcore.xp0.refn) v(xflash.xcore.xp1.inp) v(xflash.xcore.xp1.inn)
++ v(xflash.xcore.xp1.refp) v(xflash.xcore.xp1.refn) v(xflash.xcore.xp2.inp) v(xflash.xcore.xp2.inn)
++ v(xflash.xcore.xp2.refp) v(xflash.xcore.xp2.refn) v(xflash.xcore.xp4.inp) v(xflash.xcore.xp4.inn)
++ v(xflash.xcore.xp4.refp) v(xflash.xcore.xp4.refn) v(xflash.xcore.xp5.inp) v(xflash.xcore.xp5.inn)
++ v(xflash.xcore.xp5.refp) v(xflash.xcore.xp5.refn) v(xflash.xcore.xp6.inp) v(xflash.xcore.xp6.inn)
++ v(xflash.xcore.xp6.refp) v(xflash.xcore.xp6.refn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
++ v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14)
++ v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24)
++ v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(cal_done)
+run
+print t_start samples cycles vdd > schedule.txt
+linearize v(diff) v(clk) v(xflash.therm1) v(xflash.therm2) v(xflash.therm3) v(xflash.therm4)
++ v(xflash.therm5) v(xflash.therm6) v(xflash.therm7) v(xflash.therm8) v(xflash.therm9)
++ v(xflash.therm10) v(xflash.therm11) v(xflash.therm12) v(xflash.therm13) v(xflash.therm14)
++ v(xflash.therm15) v(xflash.therm16) v(xflash.therm17) v(xflash.therm18) v(xflash.therm19)
++ v(xflash.therm20) v(xflash.therm21) v(xflash.therm22) v(xflash.therm23) v(xflash.therm24)
++ v(xflash.therm25) v(xflash.therm26) v(xflash.therm27) v(xflash.therm28) v(xflash.therm29)
++ v(xflash.therm30) v(xflash.therm31) v(xflash.xcore.xp0.inp) v(xflash.xcore.xp0.inn)
++ v(xflash.xcore.xp0.refp) v(xflash.xcore.xp0.refn) v(xflash.xcore.xp1.inp) v(xflash.xcore.xp1.inn)
++ v(xflash.xcore.xp1.refp) v(xflash.xcore.xp1.refn) v(xflash.xcore.xp2.inp) v(xflash.xcore.xp2.inn)
++ v(xflash.xcore.xp2.refp) v(xflash.xcore.xp2.refn) v(xflash.xcore.xp4.inp) v(xflash.xcore.xp4.inn)
++ v(xflash.xcore.xp4.refp) v(xflash.xcore.xp4.refn) v(xflash.xcore.xp5.inp) v(xflash.xcore.xp5.inn)
++ v(xflash.xcore.xp5.refp) v(xflash.xcore.xp5.refn) v(xflash.xcore.xp6.inp) v(xflash.xcore.xp6.inn)
++ v(xflash.xcore.xp6.refp) v(xflash.xcore.xp6.refn)
+wrdata trace.txt v(diff) v(clk) v(xflash.therm1) v(xflash.therm2) v(xflash.therm3) v(xflash.therm4)
++ v(xflash.therm5) v(xflash.therm6) v(xflash.therm7) v(xflash.therm8) v(xflash.therm9)
++ v(xflash.therm10) v(xflash.therm11) v(xflash.therm12) v(xflash.therm13) v(xflash.therm14)
++ v(xflash.therm15) v(xflash.therm16) v(xflash.therm17) v(xflash.therm18) v(xflash.therm19)
++ v(xflash.therm20) v(xflash.therm21) v(xflash.therm22) v(xflash.therm23) v(xflash.therm24)
++ v(xflash.therm25) v(xflash.therm26) v(xflash.therm27) v(xflash.therm28) v(xflash.therm29)
++ v(xflash.therm30) v(xflash.therm31) v(xflash.xcore.xp0.inp) v(xflash.xcore.xp0.inn)
++ v(xflash.xcore.xp0.refp) v(xflash.xcore.xp0.refn) v(xflash.xcore.xp1.inp) v(xflash.xcore.xp1.inn)
++ v(xflash.xcore.xp1.refp) v(xflash.xcore.xp1.refn) v(xflash.xcore.xp2.inp) v(xflash.xcore.xp2.inn)
++ v(xflash.xcore.xp2.refp) v(xflash.xcore.xp2.refn) v(xflash.xcore.xp4.inp) v(xflash.xcore.xp4.inn)
++ v(xflash.xcore.xp4.refp) v(xflash.xcore.xp4.refn) v(xflash.xcore.xp5.inp) v(xflash.xcore.xp5.inn)
++ v(xflash.xcore.xp5.refp) v(xflash.xcore.xp5.refn) v(xflash.xcore.xp6.inp) v(xflash.xcore.xp6.inn)
++ v(xflash.xcore.xp6.refp) v(xflash.xcore.xp6.refn)
+quit
+.endc
+.end
