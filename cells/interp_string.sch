@@ -24,12 +24,12 @@ C {devices/lab_pin.sym} 40 -10 0 1 {name=l5 lab=STRINGN[3],TN[2],STRINGN[1],AN}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l6 lab=VSSA}
 T {same as the P side} 110 -50 0 0 0.2 0.2 {}
 T {Delay-matching resistors} 500 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 540 -200 0 0 {name=RDIRECTP W=0.35 L=36.32 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 540 -200 0 0 {name=RDIRECTP W=0.35 L=30.9 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 540 -230 0 1 {name=l7 lab=AP}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l8 lab=TP[0]}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l9 lab=VSSA}
-T {18.5 kohm, not the 8.3 kohm of equal Thevenin resistance: each tap also charges its neighbours' comparators through the string, so the delays are matched instead} 610 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RDIRECTN W=0.35 L=36.32 model=res_high_po spiceprefix=X mult=2}
+T {15.7 kohm, not the 8.3 kohm of equal Thevenin resistance: each tap also charges its neighbours' comparators through the string, so the delays are matched instead, with the drawn slice's wiring, which puts about 2 fF more on the direct tap's comparator than on the others} 610 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RDIRECTN W=0.35 L=30.9 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 540 -70 0 1 {name=l10 lab=AN}
 C {devices/lab_pin.sym} 540 -10 0 1 {name=l11 lab=TN[0]}
 C {devices/lab_pin.sym} 520 -40 0 0 {name=l12 lab=VSSA}

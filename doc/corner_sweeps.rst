@@ -226,6 +226,114 @@ at ff_hot_1v62 on that tree, through the same command into build/sweeps/extra/co
 bench's slice extracted. One of its 20 samples (sample 12) still gives no offset, and the other 19
 give a sigma of 1.17 mV.
 
+3.1 After the near-Nyquist redesign
+-----------------------------------
+
+The redesign for the near-Nyquist record (Flash5 design notes, section 7) changed the preamp, the
+input switch, the gain loop's replica, the ladder and the tap select, and added the boost block. The
+benches of those blocks were rerun at the four crossed corners on the final circuit (``signoff sim
+signoff/sweeps/crossed.toml gain_loop tap_select input_switch boost --corner
+ss_cold_1v98,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high``, schematic). The comparator, powerdown and
+ripple benches were not rerun at the crossed corners after the redesign, so their rows in the table
+above are the first cut's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 15 15 15 15
+
+   * - figure
+     - limit
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - gain loop phase margin
+     - 45 deg min
+     - 66.2 deg
+     - 72.6 deg
+     - 78.1 deg
+     - 57.4 deg
+   * - gain loop start-up, worse rail
+     - 100 ns max
+     - 74.6 ns
+     - 97.9 ns
+     - 92.1 ns
+     - 90.5 ns
+   * - settled preamp gain
+     - 3.6 to 4.4
+     - 3.92
+     - 4.08
+     - 4.02
+     - 3.94
+   * - trim step error at the decision
+     - 0.5 mV max
+     - 0.030 mV
+     - 0.0008 mV
+     - 0.018 mV
+     - 0.0066 mV
+   * - input switch resistance
+     - 300 ohm max
+     - 48.7 ohm
+     - 86.5 ohm
+     - 80.4 ohm
+     - 57.2 ohm
+   * - input switch delay change
+     - 10 ps max
+     - 0.93 ps
+     - 2.98 ps
+     - 3.28 ps
+     - 1.08 ps
+   * - delay change, 10 switches on 50 ohm
+     - 10 ps max
+     - 0.88 ps
+     - 1.38 ps
+     - 1.40 ps
+     - 0.48 ps
+   * - differential delay change
+     - 10 ps max
+     - 3.97 ps
+     - **27.5 ps**
+     - 3.53 ps
+     - 3.54 ps
+   * - VGATE above 2 VDDA - 0.15 V
+     - 0 mV min
+     - 48.4 mV
+     - 51.2 mV
+     - 52.3 mV
+     - 50.3 mV
+   * - VGATE at 90 % after power-on
+     - 100 ns max
+     - 57.7 ns
+     - 64.8 ns
+     - 83.1 ns
+     - 52.9 ns
+   * - VGATE in calibration mode
+     - 0.1 V max
+     - 0.05 mV
+     - 0.04 mV
+     - 0.05 mV
+     - 0.04 mV
+   * - VGATE at 90 % after calibration mode ends
+     - 50 ns max
+     - 25.3 ns
+     - 32.6 ns
+     - 40.3 ns
+     - 24.9 ns
+   * - VGATE at 90 % after power-down ends
+     - 50 ns max
+     - 27.3 ns
+     - 31.9 ns
+     - 39.8 ns
+     - 26.1 ns
+
+At ff_hot_1v62 the gain loop's start-up of 97.9 ns lies 2.1 ns inside its limit. The differential
+delay change there is 27.5 ps, against 18.0 ps with the first thick-oxide switches of W 40 um and
+the first cut's pairs, 23.4 ps with the final pairs before the preamps' input neutralising
+capacitors, and 8.5 ps in the first cut with its lvt switches (table above); the locked corners read
+2.4 to 5.5 ps. The preamp gates' own capacitance change on the 50 ohm sources was 12 ps of the
+18.0 ps; its share at the final sizes was not traced. The row stays in signoff/pending as
+crossed_input_skew_differential.
+
 4. Mismatch beyond CI
 =====================
 

@@ -18,8 +18,8 @@ puts out binary code two clock cycles after the sample.
 
 Every block is a transistor circuit of the kit. The interior slice (input switch, tap select,
 preamp, interpolation string and four comparators) is drawn in Magic and extracted with capacitance
-only. In the whole-converter runs below, P3 is that extracted slice and every other block is a
-schematic with estimated wire loads ("P3 drawn"). The long records, spectrum and DNL, come from the
+only. In the whole-converter runs below, P3 is that extracted slice, the other interior slices are
+schematics carrying its extracted wire loads, and every other block is a schematic ("P3 drawn"). The long records, spectrum and DNL, come from the
 Python model (section 6), whose parameters are simulated from the blocks at the same corner and
 mismatch sample.
 
@@ -372,9 +372,18 @@ at the slow, typical and fast corner, the latest clock-to-output delays above.
 8. Layout
 =========
 
-The interior slice is 105.5 x 79.1 um. Its preamp and comparator input pairs are common-centroid
-(ABBA) with dummies at the ends, and the taps, select lines and calibration levels enter on the west
-edge. It is free of DRC errors and matches its schematic in LVS.
+The interior slice is drawn as an array cell of 110.8 x 79.1 um (8,764 um2) at a pitch of 78.4 um,
+from which the core's signal column is to be built by abutment. VSSA, CLKC and VDDA run edge to edge
+on metal-4 straps, and the shared lines (CAL, PD, VINP, VINN, VTAIL, VGATE) on metal-4 buses. OUTP
+and OUTN leave at the top edge and BP and BN enter at the bottom edge at the same x, the taps, select
+lines and calibration levels enter on the west edge and THERM leaves on the east edge, so every
+port lies on an edge. The four comparators sit at a quarter of the pitch each. The preamp and
+comparator input pairs are common-centroid (ABBA) with dummies, one guard ring surrounds the front
+end and string and another the comparators, and the two grounds meet only at the straps. Every
+differential node is balanced within 0.3 fF in the extraction. The slice is free of DRC errors,
+matches its schematic in LVS (308 devices), and P3 of every whole-converter bench simulates its
+capacitance-only extraction. Only this slice is drawn; the ends, dummies, ladder and the other
+blocks are schematics.
 
 .. image:: slice_layout.png
 

@@ -20,61 +20,137 @@ at ss_cold. In power-down both switches open and a small nfet pulls T0 to VSSA.
 1.2 Preamp and gain loop
 ------------------------
 
-Each preamp has two nfet_01v8_lvt pairs of W 57 um and L 0.25 um per device, tails of W 80 um and
-L 0.5 um, and loads of two parallel 3.3 kohm res_high_po strips, 1.65 kohm (R_L). Each preamp draws
-0.6 mA at tt. The pairs keep the gate area of the first cut's 40 um by 0.35 um devices at twice
-their W/L, so the input and the references carry no more gate capacitance while the network's
-impedance is halved. A 16 fF MIM capacitor from REFP to OUTN, and one from REFN to OUTP, cancel the
-charge that the outputs' swing pushes through the reference devices' gate-drain overlap into the
-references (section 7).
+Each preamp has two nfet_01v8_lvt pairs of W 72 um and L 0.30 um per device, tails of W 80 um and
+L 0.5 um, and loads of two parallel 3.3 kohm res_high_po strips, 1.65 kohm (R_L). The ten preamps
+of the gain loop bench and the ladder draw 5.67 mA at tt, so each preamp takes about 0.55 mA. The
+pairs carry about 1.5 times the gate area of the first cut's 40 um by 0.35 um devices at 2.1 times
+their W/L, so the network's impedance is halved while the pair's threshold keeps the tail node
+above 0.13 V at a 0.75 V input at ss_cold (section 7.2). A 30 fF MIM capacitor from REFP to OUTN, and
+one from REFN to OUTP, cancel the charge that the outputs' swing and the tail's motion push through
+the reference devices into the references, and a 16 fF capacitor from INP to OUTP, and one from INN
+to OUTN, cancel the input devices' Miller charge, whose change with the level moved the input delay
+(section 7).
 
-The gain loop's replica has twice the new unit's pairs and the first cut's tails and R_L/4 loads,
-which are twice the new unit, so VTAIL and the clamp are those of the first cut. A two-stage Miller
-error amplifier with degenerated lvt pairs compares the replica's output with ladder taps 96 and 32,
-and a steering pair splits a clamp current between the VTAIL diode and ground. The clamp limits the
-tail current to 1.36 to 1.47 times its nominal value over the corners. In power-down the amplifier
-is off and VTAIL, NBIAS and the clamp reference are pulled to their rails. VTAIL now drives twice
-the tail gate area, and the loop keeps 62.8 to 75.2 degrees of phase margin and starts within 82 ns
-(``signoff sim signoff/flash.toml gain_loop --corner tt,ss_cold,ff_hot``, schematic).
+The gain loop's replica has two of the new unit's pairs, the first cut's tails and R_L/4 loads, so
+VTAIL and the clamp are those of the first cut. A two-stage Miller error amplifier with degenerated
+lvt pairs compares the replica's output with ladder taps 96 and 32, and a steering pair splits a
+clamp current between the VTAIL diode and ground. The clamp limits the tail current to 1.36 to 1.47
+times its nominal value over the corners. In power-down the amplifier is off and VTAIL, NBIAS and
+the clamp reference are pulled to their rails. VTAIL settles at 0.723 V at tt, 0.742 V at ss_cold
+and 0.705 V at ff_hot, and the loop keeps 56.9 to 74.1 degrees of phase margin and starts within 78.3
+to 82.7 ns (``signoff sim signoff/flash.toml gain_loop --corner tt,ss_cold,ff_hot``, schematic).
 
 1.3 Switches, strings and comparators
 -------------------------------------
 
 Each tap_select has 32 lvt transmission gates (nfet W 2 um, pfet W 12 um in four fingers) and 16
-inverters. Each input_switch has one thick-oxide nfet_g5v0d10v5 of W 40 um and L 0.5 um a side as
-its series gate, whose gate VGATE the boost block (section 1.6) holds at about twice VDDA in normal
-mode and at VSSA in calibration, and lvt transmission gates to the calibration taps behind local
-mode inverters. The series gate is 69 to 121 ohm over 0.75 to 1.25 V at ss_cold and loads the input
-with about 85 fF, a tenth of the first cut's lvt pfet. The interpolation strings have 9 kohm
-segments (5.5 R_L) of two parallel strips, so a whole interior string is still 22 R_L. The
-comparator is a StrongARM latch with an 8 um by 0.35 um lvt input pair, two inverters on each side
-and a NAND SR latch, 27 devices. The clock driver tapers by 4 to a 72 um and 24 um final stage for
-the 31 comparators, and has a separate small branch for the logic. CLKC runs up the column on a
-2 um metal 4 strap fed at its middle (2.8 ohm a slice pitch in adc_core).
+inverters. Each input_switch has one thick-oxide nfet_g5v0d10v5 of W 60 um (six fingers of 10 um in
+the schematic, ten of 6 um in the drawn slice) and L 0.5 um a side as its series gate, whose gate
+VGATE the boost block (section 1.6) holds at about twice VDDA in normal mode, at VSSA in calibration
+and at VDDA in power-down, and lvt transmission gates to the calibration taps behind local mode
+inverters. The interpolation strings have 9 kohm segments (5.5 R_L) of two parallel strips, so a
+whole interior string is still 22 R_L. The comparator is a StrongARM latch with an 8 um by 0.35 um
+lvt input pair, two inverters on each side and a NAND SR latch, 27 devices. The clock driver tapers
+by 4 to a 72 um and 24 um final stage for the 31 comparators, and has a separate small branch for
+the logic. CLKC runs up the column on the slices' 1 um metal-4 strap, fed between P3 and P4, which
+adc_core gives 3.7 ohm a slice pitch.
 
 1.4 Layout of the interior slice
 --------------------------------
 
-layout/slice.tcl draws the interior slice in Magic from the kit's device generators, 105.5 um by
-79.1 um (8,341 um2), and ``make layout`` writes build/layout/slice.gds. The tap select's 16 rows sit
-on the west edge, where every ladder tap, select line and calibration level enters on metal 3 beside
-the ladder. A column of metal 4 buses carries the shared lines (VINP, VINN, CAL, PD, VTAIL). The
-preamp lies at the bottom with its input switch above it, the interpolation string in the middle
-with its P and N halves interleaved, and the four comparators on the east edge, where THERM leaves
-towards the logic. The preamp's pairs and each comparator's input pair are common-centroid arrays of
-two-finger units in the order A B B A, with a dummy finger at each end.
+layout/slice.tcl draws the interior slice in Magic from the kit's device generators as an array
+cell, 110.8 um by 79.1 um (8,764 um2) at a pitch of 78.4 um, and ``make layout`` writes
+build/layout/slice.gds (doc/slice_layout.png, made by ``make layout-plot``). The tap select's 16 rows
+sit on the west edge, where every ladder tap, select line and calibration level enters on metal 3
+beside the ladder. A column of metal-4 buses carries the shared lines (CAL, PD, VINP, VINN, VTAIL,
+VGATE) from the bottom edge to the top edge, the inputs between quiet lines at equal spacing. The
+input switch lies at the bottom under the preamp, the interpolation string in the middle with its P
+and N halves interleaved, and the four comparators on the east edge at a quarter of the pitch each,
+never flipped, where THERM leaves towards the logic. OUTP and OUTN leave on metal 2 at the top edge
+and BP and BN enter at the bottom edge at the same x (63.0 and 74.0 um), so the strings of stacked
+slices chain by abutment. VSSA, CLKC and VDDA run edge to edge on metal-4 straps of 2, 1 and 2 um
+over the comparators' SR latches, and every port lies on an edge.
 
-The string reaches the comparators through up to 36 kohm, so the comparator's clock kickback turns
+The preamp's pairs and each comparator's input pair are common-centroid arrays of two-finger units
+in the order A B B A; the comparator pairs have a dummy finger at each end, and the preamp's have
+dummy fingers on their source. One guard ring surrounds the front end and string and another the
+comparators, with substrate taps beside every comparator pair. The strings end in dummy resistors
+at both ends of their rows, the comparators' dummy gates sit on VSSA, and the comparators' rails drop
+straight into the straps while the front end returns on its own metal-3 lines, so the two grounds
+share no metal below the straps. At ff_hot a tail carries about 0.37 mA (the gain loop bench's 7.47 mA
+for ten preamps and the ladder). It reaches its pair through five via1 cuts and two arrays of three
+via2 cuts, and each drain bar, which carries at most a whole tail's current at full overdrive, rises
+through two via2 cuts. The kit's technology LEF allows 0.29 mA a via1 cut and 0.48 mA a via2 cut at
+a junction of 90 C, so each of these arrays carries at least 2.6 times the current it passes (cuts
+counted in build/layout/slice.gds).
+
+The string reaches the comparators through up to 18 kohm, so the comparator's clock kickback turns
 any capacitance difference between its two inputs into offset. The surroundings of each pair are
-mirrored, the comparators are not flipped and the two halves of the string interleave. The slice's
-own configuration (signoff/slice.toml) passes DRC, matches 239 devices and 66 ports in LVS, and
-extracts 1,045 fF of wiring, capacitance only.
+mirrored, and where a wire could not be mirrored the shorter side runs on in a stub of its own
+metal beside no other comparator's wiring. The extracted wiring of each differential node is given
+below (the slice's own configuration, capacitance only, each net's total with its couplings).
 
-Only P3 of the converter simulates the extracted slice. The other interior slices use
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - node
+     - P side
+     - N side
+     - N minus P
+   * - VINP, VINN (bus and switch input)
+     - 30.22 fF
+     - 30.43 fF
+     - +0.21 fF
+   * - INP, INN (switch output, preamp input)
+     - 29.11 fF
+     - 29.25 fF
+     - +0.14 fF
+   * - REFP, REFN
+     - 103.17 fF
+     - 102.99 fF
+     - -0.18 fF
+   * - OUTP, OUTN
+     - 40.64 fF
+     - 40.90 fF
+     - +0.26 fF
+   * - BP, BN
+     - 2.77 fF
+     - 3.07 fF
+     - +0.30 fF
+   * - CP0, CN0
+     - 9.00 fF
+     - 9.23 fF
+     - +0.23 fF
+   * - CP1, CN1
+     - 6.95 fF
+     - 7.00 fF
+     - +0.05 fF
+   * - CP2, CN2
+     - 6.87 fF
+     - 6.90 fF
+     - +0.03 fF
+   * - CP3, CN3
+     - 6.21 fF
+     - 6.26 fF
+     - +0.05 fF
+
+Every pair lies within 0.3 fF. The comparator inputs differ from tap to tap by up to 2.8 fF (CP0
+against CP3) in common mode, because comparator 0 lies about 25 um below its direct tap, and the
+direct taps' delay-matching resistors are set with that wiring (section 7.4). slice_schematic
+carries the same loads. The slice's own configuration (signoff/slice.toml) passes DRC,
+matches 308 devices and 66 ports in LVS, and extracts 1,145 fF of wiring. Its decision bench reads
+P3's first comparator switching at -55.25 mV of input on the drawn slice against -55.75 mV on
+slice_schematic at tt, two of the bench's 0.25 mV steps apart, and a decision delay of 0.52, 0.84 and
+0.40 ns
+at tt, ss_cold and ff_hot against 2.5 ns (``signoff run signoff/slice.toml``; the schematic figure
+from the same deck with slice_schematic in place of the extracted slice). A planted fault
+(tests/faults/slice_crossed_pair.patch) crosses the drains of one comparator pair, and LVS rejects it.
+
+P3 of every whole-converter bench simulates the extracted slice. The other interior slices use
 slice_schematic, the same devices with each net's extracted capacitance lumped to VSSA. With all
-seven interior slices extracted (585 devices each, one per finger), the ripple bench at tt did not
-finish within its 15 minutes, where it took 6 minutes on the schematic. OUTP, OUTN, BP and BN are
-labelled inside the slice and not yet placed at matching edges, so slices do not join by abutment.
+seven interior slices extracted (585 devices each in the first cut, one per finger), the ripple
+bench at tt did not finish within its 15 minutes, where it took 6 minutes on the schematic.
 
 1.5 Logic
 ---------
@@ -110,9 +186,11 @@ The boost block pumps the series switch gates above the supply, so that their re
 load on the input hardly depend on the input level. A cross-coupled doubler of thick-oxide devices on
 two 1.8 pF MIM pump capacitors, clocked from CLK through a NAND with the complement of PD, charges
 VBOOST and its 1.8 pF reservoir to about twice VDDA. A thick-oxide level shifter and inverter on
-VBOOST drive VGATE, the 20 series gates and their wire (about 1.5 pF), to VBOOST in normal mode and
+VBOOST drive VGATE, the 20 series gates and their wire (about 1.2 pF), to VBOOST in normal mode and
 to VSSA in calibration. A diode-connected thick nfet holds VBOOST near VDDA before the pump runs. In
-power-down the pump stops and VGATE keeps its charge.
+power-down the pump stops, a thick pfet behind its own level shifter returns VBOOST to VDDA, and
+VGATE follows it, so that every release starts the pump from the same state and the series gates
+stay closed at VDDA.
 
 The boost bench loads the block with ten input_switch cells. It gives the levels below
 (``signoff sim signoff/flash.toml boost --corner tt,ss_cold,ff_hot``, schematic).
@@ -129,34 +207,50 @@ The boost bench loads the block with ten input_switch cells. It gives the levels
      - 3.50 V
      - 3.15 V
      - 3.84 V
+   * - above the level that the switch benches assume (2 VDDA - 0.15 V)
+     - 51 mV
+     - 65 mV
+     - 32 mV
    * - ripple
-     - 6.5 mV
-     - 5.1 mV
-     - 7.3 mV
+     - 5.0 mV
+     - 3.9 mV
+     - 5.4 mV
    * - 90 % of the level after power-on
-     - 55 ns
-     - 81 ns
-     - 46 ns
+     - 61 ns
+     - 88 ns
+     - 51 ns
    * - 90 % of the level after calibration mode ends
-     - 21 ns
      - 28 ns
-     - 19 ns
+     - 38 ns
+     - 26 ns
+   * - 90 % of the level after power-down ends
+     - 29 ns
+     - 42 ns
+     - 25 ns
    * - VGATE in calibration mode
-     - 0.06 mV
      - 0.05 mV
-     - 0.06 mV
+     - 0.04 mV
+     - 0.05 mV
+   * - fall of VGATE in power-down
+     - 1.70 V
+     - 1.53 V
+     - 1.86 V
    * - supply current while pumping
      - 87 uA
      - 76 uA
-     - 92 uA
+     - 93 uA
+   * - supply current in power-down
+     - 0.48 uA
+     - 0.41 uA
+     - 0.54 uA
 
 2. Departures from the plan
 ===========================
 
-The preamp input pairs are W 57 um and L 0.25 um, not 10 um by 0.5 um. The plan's pair reached a
+The preamp input pairs are W 72 um and L 0.30 um, not 10 um by 0.5 um. The plan's pair reached a
 gm/Id of only about 10, so gain 4 left the tail node near 0 V at a 0.75 V input and the output common
 mode below 0.85 V at ss_cold. The first cut's 40 um by 0.35 um pair mended that, and the present
-pair keeps its gate area at twice the current.
+pair carries twice the current at 2.1 times its W/L.
 
 The series input switches are thick-oxide nfets on a pumped gate, not lvt transmission gates. The
 lvt gates that the 300 ohm row needed loaded each input with 5 to 10 pF, which alone cost 5 % of
@@ -404,6 +498,38 @@ Each failure met so far is listed with its cause and its fix.
        0.085 / 0.083 / 3.30 uA, recovery 33.6 / 43.6 / 33.6 ns (``signoff sim signoff/flash.toml
        powerdown --corner tt,ss_cold,ff_hot``, P3 drawn). A pull-up that holds each tail at VDDA in
        power-down would settle it at once but needs an inverted PD through every slice; not done
+   * - Model bench failed at every corner in the CI run of the near-Nyquist redesign
+     - the model's noise deck (benches/model/noise.sp) still instantiated two slices without the new
+       VGATE port, so ngspice rejected the deck
+     - the port added; tests/test_decks.py counts every instance's nodes against its subcircuit's
+       ports in every deck of benches/
+   * - Planted string fault string_equal_thevenin caught nothing in the same CI run
+     - with the network at half its impedance, the direct taps' resistors at the value of equal
+       Thevenin resistance move the model only to 28.0 to 28.2 dB, on the 28 dB row
+     - a new fault, the direct taps' resistors at one strip, moved it to 27.15 to 27.26 dB; once
+       those resistors were set for the drawn slice's wiring it moved the model only to 28.02 to
+       28.22 dB, and the fault became the resistors at a tenth of their length (section 5)
+   * - Drawn slice failed LVS in the same CI run
+     - the slice was still drawn for the first sizes, with two neutralising capacitors where the
+       final preamp has four
+     - redrawn for the final cells: pairs of 72 um by 0.30 um in eight units, four MIM capacitors,
+       series gates of ten 6 um fingers
+   * - Drawn slice's threshold 4 to 5 mV below the schematic's after the first array cut
+     - differential nodes unbalanced by up to 1.9 fF (REFP against REFN) and 1.4 fF (OUTP against
+       OUTN)
+     - stubs of the shorter side's own metal and mirrored capacitor drops: every pair within 0.3 fF,
+       threshold within 0.25 mV of the schematic's at tt (section 1.4)
+   * - Record at tt of 29.6 dB on the power bench once slice_schematic took the drawn slice's
+       extracted loads, where the trace deck had read 30.4 dB with the earlier estimated loads
+     - the comparator inputs carried 6.2 to 8.5 fF of wiring from tap to tap, because comparator 0
+       lay about 20 um below its direct tap; with all eight at 6.2 fF the record reads 30.1 dB,
+       and the preamp outputs' 18 fF more wiring costs nothing (29.5 dB with 23 fF on them)
+     - see section 7.4
+   * - Boost left VGATE charged through power-down, so a release after a long power-down started
+       from an unknown level
+     - the pump only stopped in power-down
+     - a thick pfet behind its own level shifter returns VBOOST to VDDA in power-down; the boost
+       bench's boost_release row times the recovery
 
 5. Model
 ========
@@ -428,10 +554,14 @@ at the taps, about 0.3 mV per side, is in neither noise figure. In the preamp sw
 crossing came out at 1.3900 mV in sample 1 and 1.3899 mV in sample 2 of a tt probe run, although its
 transistors' threshold voltages differ between the two; the cause was not traced.
 
-A planted fault (tests/faults/string_equal_thevenin.patch) sets the direct taps' delay-matching
-resistors back to the 16.5 kohm of equal Thevenin resistance. The model's array part alone, without
-noise or comparator offsets, then reads 27.2 dB at tt against 31.6 dB, and the whole model bench 27.25
-and 27.28 dB in two tt samples against the 28 dB row.
+A planted fault (tests/faults/string_direct_tenth.patch) draws the direct taps' delay-matching
+resistors at L 3.09 um, a digit short of their 30.9 um, so the direct taps lead the interpolated
+ones. The model bench then reads 27.29 to 27.39 dB in three tt samples against the 28 dB row, where
+the product reads 31.01 to 31.17 dB (``signoff sim signoff/flash.toml model --corner tt``,
+schematic, on a patched copy). Two earlier faults no longer move the model far enough for the row
+to see them: the direct taps' resistors at the value of equal Thevenin resistance (28.0 to 28.2 dB
+after the network was halved), and at one strip, twice their resistance (28.02 to 28.22 dB once
+they were set for the drawn slice's wiring).
 
 Against the transistors the model holds at DC (agreement, 0.045 LSB) and at 6.25 MHz, but not near
 Nyquist. On the power bench's own case at tt without mismatch (codes at 8, 32 samples at the bench's
@@ -482,14 +612,17 @@ rows from their limit.
      - the calibrated pairs are not the signal pairs: 16 fixed-seed samples at tt left 4.6 mV rms
        (worst 9.2 mV) between them, against the 6 mV residual offset limit
 
-A fourth change reached the product: one thick-oxide nfet_g5v0d10v5 a side (W 40 um, L 0.5 um) on
-a gate pumped to about twice VDDA (section 1.6), with the calibration gates unchanged. Each switch
-then loads its input with about 85 fF whatever the level, and the shared delay change is 1.0, 3.6
-and 0.3 ps, the differential one 9.6, 9.3 and 8.0 ps, and one switch's 2.1, 4.8 and 1.3 ps at tt,
-ss_cold and ff_hot (``signoff sim signoff/flash.toml input_switch --corner tt,ss_cold,ff_hot``,
-schematic). Both rows are met. At the crossed corner ff, 85 C and 1.62 V the differential figure is
-18.0 ps (Flash5 corner sweeps); the middle elements' 12 ps there is the preamp gates' own
-capacitance change on the 50 ohm sources.
+A fourth change reached the product: one thick-oxide nfet_g5v0d10v5 a side on a gate pumped to about
+twice VDDA (section 1.6), with the calibration gates unchanged. At W 40 um and L 0.5 um each switch
+loaded its input with about 85 fF whatever the level, and the differential delay change was 9.6,
+9.3 and 8.0 ps at tt, ss_cold and ff_hot. The final circuit has W 60 um and the preamps' input
+neutralising capacitors (section 7.2), which take out the input pairs' Miller charge. Its series
+gate is 60, 80 and 57 ohm at worst over 0.75 to 1.25 V, one switch's delay changes by 1.5, 3.7 and
+0.95 ps, the shared delay by 0.36, 1.8 and 0.61 ps, and the differential delay by 4.7, 2.4 and 5.5 ps
+at tt, ss_cold and ff_hot (``signoff sim signoff/flash.toml input_switch --corner tt,ss_cold,ff_hot``,
+schematic), so every row is met. At the crossed corner ff, 85 C and 1.62 V the differential figure is
+27.5 ps (Flash5 corner sweeps), against 23.4 ps before the input capacitors; it stays in
+signoff/pending.
 
 7. Near-Nyquist record
 ======================
@@ -578,13 +711,85 @@ amplitude and third harmonic after each step.
    * - network at half the impedance, CLKC strap
      - 30.4 dB, 15.1 LSB, -52.2 dBc
      - 30.5 dB, 14.8 LSB, -42.4 dBc
+   * - final sizes: pairs of 72 um by 0.30 um, 30 fF on the references, 16 fF on the inputs,
+       series gates of 60 um
+     - 30.4 dB, 15.0 LSB, -59.3 dBc
+     - 30.8 dB, 14.8 LSB, -46.6 dBc
 
 The neutralising capacitors took the references' motion from 0.34 to 0.66 LSB down to 0.19 to 0.24
-LSB at tt, and the stiffer ladder and tap gates to 0.09 to 0.12 LSB. The pumped switches raised the
+LSB at tt, and the stiffer ladder and tap gates to 0.09 to 0.12 LSB. The final sizes came from
+their own checks. At L 0.25 um the lvt pairs' threshold is higher, and the tail node fell to 0.11 V
+at a 0.75 V input at ss_cold (benches/blocks/preamp_headroom.sp), so the pairs are 72 um by 0.30 um,
+0.136 V. The references' neutralising capacitor was sized for the least disturbance at the moment
+each preamp balances, 30 fF for these pairs. The capacitors from each input to the opposite output
+take out the input pairs' Miller charge, whose change with the level moved the input delay, and
+the 60 um series gates halve what is left of the switch's share. On the final circuit (run on ff_hot
+as well) the record reads 30.4, 30.8 and 30.6 dB at tt, ss_cold and ff_hot. The references still
+move by 0.22, 0.37 and 0.18 LSB at their preamp's balance, above the plan's 0.1 LSB. The largest
+moves come on the falling crossings of P1 and P2 and the rising crossings of P5 and P6. P1 and P6
+sit on the same two ladder taps, as do P2 and P5, and the cause was not traced further. The pumped switches raised the
 input gain from 0.950 to 0.996. Halving R_L and the strings raised the network gain at the
 comparator inputs from 0.89 to 0.95 at tt. A fifth step, comparator input pairs of 5 um in place
 of 8 um, gave 30.6 and 30.4 dB and was not taken, because the comparators' offset already uses the
 DNL budget of 1.5 mV referred at the worst corner.
+
+7.4 The record in the sign-off configuration
+--------------------------------------------
+
+The power bench converts the same record on the whole converter with the logic co-simulated. Each
+run below went through ``signoff sim`` on a copy of the tree with the change named (power bench,
+``--corner tt`` unless named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - P3 schematic, the first array cut's extracted loads on every slice (CI run of the redesign)
+     - 29.61 dB
+     - 29.61 to 30.15 dB over the three corners
+     -
+   * - P3 schematic, the final array cell's extracted loads
+     - 29.61 dB, 14.93 LSB, -42.4 dBc
+     -
+     -
+   * - the same, all eight comparator inputs at 6.2 fF of wiring
+     - 30.08 dB, 14.94 LSB, -46.1 dBc
+     -
+     -
+   * - the same as the second case, the preamp outputs at 23 fF in place of 41 fF
+     - 29.54 dB, 14.96 LSB, -50.1 dBc
+     -
+     -
+   * - P3 drawn, direct taps' resistors at 18.5 kohm (L 36.32 um)
+     - 29.58 dB, 14.93 LSB, -46.3 dBc
+     - 30.26 dB, 14.66 LSB, -63.4 dBc
+     - 29.70 dB, 15.11 LSB, -45.1 dBc
+   * - P3 schematic, direct taps' resistors at L 34.5 / 32.7 / 30.9 / 29.1 um
+     - 29.92 / 30.24 / 30.25 / 30.22 dB
+     - 30.47 dB at 32.7 um
+     - 30.47 dB at 32.7 um
+   * - P3 drawn, direct taps' resistors at 15.7 kohm (L 30.9 um), the product
+     - 30.16 dB, 14.96 LSB, -50.0 dBc
+     - 30.30 dB, 14.72 LSB, -53.6 dBc
+     - 30.37 dB, 15.12 LSB, -45.6 dBc
+
+The drawn slice's comparator 0 sat about 20 um below its direct tap, so its inputs carried 8.5 fF of
+wiring where the interpolated taps' comparators carry 6.2 to 7.0 fF, and the direct tap lagged. With
+every comparator input at the same wiring the record gained 0.5 dB, while the preamp outputs' extra
+wiring cost nothing. The direct taps' delay-matching resistors were therefore set again for the
+drawn wiring. The record is flat from L 32.7 to 29.1 um, and 30.9 um was taken from the middle of
+that range; the shorter resistor leaves comparator 0 about 25 um below its tap, with 9.0 fF on its
+inputs. On the product the record reads 30.16, 30.30 and 30.37 dB at tt, ss_cold and ff_hot, at least
+1.1 dB above the 29.0 dB that calibration and mismatch are to leave room for, and the fitted
+amplitude gives a converter gain of 0.974, 0.958 and 0.985 against the plan's 0.95 at tt and 0.92 at
+ss_cold. HD3 is -50.0, -53.6 and -45.6 dBc against the plan's -42 dBc, and HD2 of -51.3, -47.6 and
+-47.2 dBc is now of the same order; the source of the second harmonic was not traced. The model's
+SNDR fell from 31.5 to 31.7 dB to 30.8 to 31.3 dB with this change, because its network decks still
+carry estimated loads in place of the drawn slice's wiring, so in the model the direct taps now lead.
 
 7.3 Power
 ---------

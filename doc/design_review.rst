@@ -10,9 +10,8 @@ specification. The first review's findings are numbered 1 to 12 and the second r
 S4. The review of the first cut added findings 13 to 17, the review of the converter as built
 findings 18 to 27, and the reading of the plan's section on the near-Nyquist work the cases A to E.
 The changes made for the near-Nyquist record (boosted input switches, the network at half its
-impedance, neutralised references, a stiffer ladder) were reviewed once more by one reviewer who had
-only the specification, the plan and a description of the change, and findings 28 to 32 come from
-that review.
+impedance, neutralised references, a stiffer ladder) were reviewed once more from the specification,
+the plan and a description of the change alone, and findings 28 to 32 come from that review.
 The table below gives, for each, the failing case, its severity, the fix or the reason for none, and
 the run that covers it.
 
@@ -54,9 +53,8 @@ the run that covers it.
      - serious
      - series resistors set for equal delay at every comparator input
      - power bench prints the transistor SNDR at tt (sndr_db); model bench with each tap's delay
-       (sndr) at every corner; planted fault string_equal_thevenin. On the power bench's case the
-       model reads 33.2 dB against 27.4 dB on transistors, so it misses a dynamic error (Flash5
-       design notes, section 5)
+       (sndr) at every corner; planted fault string_direct_tenth; the power bench's
+       128-sample record on transistors (record_sndr)
    * - 5
      - A trim step must settle to 0.5 mV before the decision, with mid-rail gates at ss_cold.
      - serious
@@ -264,7 +262,9 @@ the run that covers it.
      - A 16 fF neutralising capacitor matches only the gate-drain overlap; the tail's motion through
        the gate-source capacitance leaves 0.26 LSB on the references at the decision at ss_cold.
      - moderate
-     - the capacitor sized from the disturbance at the decision, 30 fF for the final pairs
+     - the capacitor sized from the disturbance at the decision, 30 fF for the final pairs; the
+       disturbance stays at 0.22, 0.37 and 0.18 LSB at tt, ss_cold and ff_hot, above the 0.1 LSB
+       budget, with the record at 30.4, 30.8 and 30.6 dB
      - trace runs at tt, ss_cold and ff_hot (reference_decision_lsb, Flash5 design notes, section 7)
    * - 30
      - Pairs of L 0.25 um have a threshold 33 mV higher at the same current density, leaving the
@@ -291,24 +291,27 @@ the run that covers it.
 2. Open cases
 =============
 
-Two cases stand unmet on the schematic and are listed in signoff/pending with the figures of runs
-through the sign-off tool. At ss_cold, ten input switches on one 50 ohm source change the input
-delay by 210 ps over 0.75 to 1.25 V (101 ps at tt), and with both inputs driven as in the converter
-the differential delay still changes by 91 ps (43 ps at tt, 13.5 ps at ff_hot) against 10 ps. Each
-switch's input capacitance rises from 0.51 pF at 0.75 V to 1.04 pF at 1.25 V at ss_cold, so the sum
-over the two sides peaks at zero input, and this even part does not cancel. Three recorded attempts
-(Flash5 design notes, section 6) reached 17.6 and 12.9 ps at ss_cold at best with a working
-calibration. The transistor SNDR of the power bench is 29.0 dB at 93.75 MHz against 32.4 dB at
-6.25 MHz at tt.
+The near-Nyquist record on transistors (the power bench's 128-sample record, P3 drawn) reads 29.58,
+30.26 and 29.70 dB at tt, ss_cold and ff_hot in the CI run, against the project's 28 dB row and the
+specification's stretch of 29.5 dB, and the input-skew rows of the locked corners are met. These
+cases stay open.
 
-The power-down current at ff_hot was 17.4 uA against 5 uA, through off minimum-length pfet_01v8
-devices in the comparators, the clock driver and the inverters. With every pfet_01v8 at L 0.18 um
-it is 3.33 uA (``signoff sim signoff/flash.toml powerdown --corner ff_hot``), of which 2.80 uA is
-the logic's leakage at ff_100C_1v95, so the 1 uA stretch stays missed.
+At the crossed corner ff, 85 C and 1.62 V the differential input delay changes by 27.5 ps over the
+input range against 10 ps, and the comparator bench there reads no offset in 8 of its 20 samples,
+whose decisions alternate at the tool's tolerance. Both run outside CI and are listed in
+signoff/pending (Flash5 corner sweeps, section 3).
 
-At the crossed corners (Flash5 corner sweeps) the gain loop lost its loop gain at ff, 85 C and
-1.62 V and was mended. One input switch's delay change of 27.7 ps at ss, 0 C and 1.98 V and the
-comparator bench's tolerance at ff, 85 C and 1.62 V stay listed in signoff/pending.
+The references still move by 0.22, 0.37 and 0.18 LSB at their preamp's balance at tt, ss_cold and
+ff_hot (trace runs, Flash5 design notes, section 7.2), above the plan's budget of 0.1 LSB. The
+record meets its rows with this motion, and its cause on the ladder taps that P1 and P6 share, and
+P2 and P5, was not traced.
 
-The trim step now settles to 0.155 mV at ss_cold, 0.032 mV at tt and 0.0099 mV at ff_hot at the
-deciding edge, with three clocks a bit.
+The power-down current at ff_hot is 3.3 uA against 5 uA, of which 2.80 uA is the logic's leakage at
+ff_100C_1v95 from OpenSTA, so the 1 uA stretch stays missed.
+
+In the third calibration sample P0 stores code 9 where its normal-mode offset asks for 8, and its
+residual of 6.0 mV lies at the 6 mV limit: its search sees its offset about 2 mV further out than
+normal operation does. P0 sits beside the bottom dummy, and the difference was not traced.
+
+The trim step settles to 0.068 mV at ss_cold, 0.0038 mV at tt and 0.0004 mV at ff_hot at the
+deciding edge, with three clocks a bit (tap_select bench, schematic).

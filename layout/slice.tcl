@@ -163,7 +163,7 @@ proc gate_y {name side} {
 # contacts every finger on both sides, and below it only odd fingers above
 # and even fingers below, so a poly bar joins each run of neighbours to its
 # contacted fingers.  One metal-1 bar takes all contacts of the side.
-proc gate_bar {name side fingers} {
+proc gate_bar {name side fingers {span {}}} {
     lassign $::mos($name) x y w l nf pitch
     set edge [expr {$y + $side * ($w / 2.0 + 0.08)}]
     set row [gate_y $name $side]
@@ -195,7 +195,9 @@ proc gate_bar {name side fingers} {
         }
     }
     set contacts [lsort -real $contacts]
-    horizontal m1 $row [expr {[lindex $contacts 0] - 0.145}] [expr {[lindex $contacts end] + 0.145}] 0.23
+    set ends [list [lindex $contacts 0] [lindex $contacts end]]
+    if {[llength $span]} { set ends $span }
+    horizontal m1 $row [expr {[lindex $ends 0] - 0.145}] [expr {[lindex $ends 1] + 0.145}] 0.23
     set ::bars($name,$side) $contacts
 }
 
@@ -250,7 +252,9 @@ proc port {net layer side x y} {
 # the sources, the A drains and the B drains.  With dummies "source" a dummy
 # finger ends each side of the array, its gate and sides on the source so
 # that LVS drops it.  With "island" the array has none, and the caller draws
-# its own.
+# its own.  The A units then take both ends of the array, so the B bar is
+# drawn as long as the A bar, over uncontacted A gates, and both inputs see
+# the same length of bar.
 proc pair_array {name model x y w l units bar_y {dummies source}} {
     set first [expr {$dummies eq "source" ? 1 : 0}]
     set fingers [expr {2 * $units + 2 * $first}]
@@ -265,7 +269,11 @@ proc pair_array {name model x y w l units bar_y {dummies source}} {
         via1 [column $name [expr {$i + 1}]] [expr {$a ? $drain_a_y : $drain_b_y}]
     }
     gate_bar $name -1 $a_fingers
-    gate_bar $name 1 $b_fingers
+    if {$first} {
+        gate_bar $name 1 $b_fingers
+    } else {
+        gate_bar $name 1 $b_fingers [list [finger $name [lindex $a_fingers 0]] [finger $name [lindex $a_fingers end]]]
+    }
     if {$first} {
         foreach {i k} [list 0 0 [expr {$fingers - 1}] $fingers] {
             set side [expr {$l >= 0.35 || $i % 2 ? 1 : -1}]
@@ -300,6 +308,7 @@ proc pair_gate {name side end} {
 # inputs enter at x = -3.0.
 set comparator_west -3.0
 set comparator_width 27.8
+set drain_stub       1.25
 
 # Buffer inverter
 proc inverter {name x n_width p_width contact_y} {
@@ -336,8 +345,9 @@ proc comparator {block x y} {
     ptap_strip -2.3 0 -2.3 4.0
     ptap_strip 6.7 0 6.7 4.0
     ptap_strip -2.3 4.0 6.7 4.0
+    set xg [lindex [pair_gate $pair -1 west] 0]
     foreach {net side} {INP -1 INN 1} {
-        lassign [pair_gate $pair $side west] xg yg
+        set yg [gate_y $pair $side]
         via1 $xg $yg
         horizontal m2 $yg $::comparator_west $xg
         pin $block $net m2 $::comparator_west $yg
@@ -379,13 +389,15 @@ proc comparator {block x y} {
     vertical m1 9.9 3.2 7.0
     pin $block CLK m1 9.9 5.0
 
-    # The drains rise east of the pair, so that neither passes an input
+    # The drains rise east of the pair, so that neither passes an input.
+    # DRAINN's riser runs on above its precharge switch by drain_stub, which
+    # makes up for the VSSA rail beside DRAINP's bar.
     via2 7.0 1.4
     vertical m3 7.0 1.4 7.5
     via2 7.0 7.5
     horizontal m2 7.5 [column ${block}_prechargedp 1] 7.0
     via1 [column ${block}_prechargedp 1] 7.5
-    vertical m2 7.6 2.6 7.5 0.26
+    vertical m2 7.6 2.6 [expr {7.5 + $::drain_stub}] 0.26
     horizontal m2 7.5 7.6 [column ${block}_prechargedn 1]
     via1 [column ${block}_prechargedn 1] 7.5
     set decidep [column ${block}_prechargep 1]
@@ -566,10 +578,10 @@ proc tap_select {block x y} {
 # has the same wiring.
 set string_pitch 1.0
 set segment      17.1
-set direct       36.32
+set direct       30.9
 set quarter      8.78
 
-proc string_side {block side x dy a_y tap_targets {stubs {0 0 0 0}}} {
+proc string_side {block side x dy a_y tap_targets stubs} {
     at $x $dy
     set p $::string_pitch
     set upper [expr {$a_y - $::segment / 2.0 - 1.0}]
@@ -624,16 +636,14 @@ proc string_side {block side x dy a_y tap_targets {stubs {0 0 0 0}}} {
     pin $block OUT$side m2 $edge_x [expr {$::slice_pitch - $dy}]
     pin $block B$side m2 $edge_x [expr {-$dy}]
 
-    # Taps to the comparators.  An east-side riser runs on past its ends over
-    # its own column by its length in stubs, which makes up for its shorter
-    # metal 3.  The lengths equalise the extracted capacitance of each pair.
-    set ends [list 0 $tap0 1 [expr {4 * $p}] $quarter_top -1 [expr {2 * $p}] $bottom_end 1 [expr {6 * $p}] $quarter_top 1]
+    # Taps to the comparators, each riser running on above its upper end by
+    # its stub
+    set ends [list 0 $tap0 [expr {4 * $p}] $quarter_top [expr {2 * $p}] $bottom_end [expr {6 * $p}] $quarter_top]
     set k 0
-    foreach {tap_x tap_y way} $ends target $tap_targets stub $stubs {
+    foreach {tap_x tap_y} $ends target $tap_targets stub $stubs {
         set target [expr {$target - $dy}]
         set low [expr {min($tap_y, $target)}]
-        set high [expr {max($tap_y, $target)}]
-        if {$way > 0} { set high [expr {$high + $stub}] } else { set low [expr {$low - $stub}] }
+        set high [expr {max($tap_y, $target) + $stub}]
         via1 $tap_x $tap_y
         vertical m2 $tap_x $low $high 0.26
         via2 $tap_x $target
@@ -646,8 +656,8 @@ proc string_side {block side x dy a_y tap_targets {stubs {0 0 0 0}}} {
 # Preamp: two crossed common-centroid pairs on resistor loads
 # ------------------------------------------------------------------------------
 
-# Origin on the centre line.  Tails at 5.0, pair B at 14.0, pair A at 23.0,
-# loads from 28.4 to 45.7.  The left half carries OUTN and the right half
+# Origin on the centre line.  Tails at 5.0, pair B at 15.0, pair A at 26.0,
+# loads from 32.5 to 47.6.  The left half carries OUTN and the right half
 # OUTP, so the neutralising capacitors, the loads and the output risers are
 # mirror images.  The drain bars are metal 2 across each array, and the
 # risers are metal 3 over it, each taking its own bars only.
@@ -685,24 +695,27 @@ proc preamp {block x y} {
     poly_contact -11.1 5.3
     pin $block PD m1 -11.1 5.3
 
-    # Pairs
-    pair_array ${block}_pairb nfet_01v8_lvt 0 14.0 7.125 0.25 8 {11.6 14.0 16.4}
-    pair_array ${block}_paira nfet_01v8_lvt 0 23.0 7.125 0.25 8 {20.6 23.0 25.4}
-    foreach {pair net side end} {paira INP -1 west paira REFP 1 west pairb INN -1 east pairb REFN 1 east} {
-        lassign [pair_gate ${block}_$pair $side $end] xg yg
-        via1 $xg $yg
-        pin $block $net m2 $xg $yg
+    # Pairs.  Each gate bar is taken at both ends: the inputs and references
+    # enter at the west or east end, and the capacitors take the other.
+    pair_array ${block}_pairb nfet_01v8_lvt 0 15.0 9.0 0.3 8 {12.6 15.0 17.4}
+    pair_array ${block}_paira nfet_01v8_lvt 0 26.0 9.0 0.3 8 {23.6 26.0 28.4}
+    foreach {pair net side} {paira INP -1 paira REFP 1 pairb INN -1 pairb REFN 1} {
+        foreach end {west east} {
+            lassign [pair_gate ${block}_$pair $side $end] xg yg
+            via1 $xg $yg
+            pin $block $net,$end m2 $xg $yg
+        }
     }
 
     # Taps beside the pairs, returned on metal 3 to the rail under the tails
     foreach xt {-6.0 6.0} {
-        ptap_strip $xt 10.0 $xt 27.0
+        ptap_strip $xt 9.9 $xt 31.1
         vias $xt 12.0 1 3
         vertical m3 $xt 2.0 12.0
     }
 
     # Tails up to their pairs, with via arrays for a whole tail's current
-    foreach {xr low high} {-3.5 7.5 20.6 3.5 7.5 11.6} {
+    foreach {xr low high} {-3.5 7.5 23.6 3.5 7.5 12.6} {
         foreach y [list $low $high] {
             via_block 2 [expr {$xr - 0.6}] [expr {$y - 0.14}] [expr {$xr + 0.6}] [expr {$y + 0.14}]
         }
@@ -710,13 +723,13 @@ proc preamp {block x y} {
     }
 
     # Output risers, OUTN on pair A's A drains and pair B's B drains
-    set outn_y 32.05
-    set outp_y 29.5
-    foreach {xr y} {-1.0 23.0 -1.0 16.4 1.0 25.4 1.0 14.0} {
+    set outn_y 35.05
+    set outp_y 32.5
+    foreach {xr y} {-1.0 26.0 -1.0 17.4 1.0 28.4 1.0 15.0} {
         via_block 2 [expr {$xr - 0.34}] [expr {$y - 0.14}] [expr {$xr + 0.34}] [expr {$y + 0.14}]
     }
-    vertical m3 -1.0 16.4 $outn_y 0.4
-    vertical m3 1.0 14.0 $outp_y 0.4
+    vertical m3 -1.0 17.4 [expr {$outn_y + 0.15}] 0.4
+    vertical m3 1.0 15.0 $outp_y 0.4
 
     # Loads
     set load_y [expr {$outp_y + 13.1 / 2.0 + 1.0}]
@@ -735,17 +748,55 @@ proc preamp {block x y} {
     }
     pin $block VDDA m3 0 $vdda_y
 
-    # Neutralising capacitors, mirrored, with the reference on the top plate
-    set caps {w 2.7 l 2.7}
-    device ${block}_cneutp sky130_fd_pr__cap_mim_m3_1 -6.8 [expr {$outn_y + 0.3}] $caps
-    device ${block}_cneutn sky130_fd_pr__cap_mim_m3_1 6.8 [expr {$outp_y - 0.3}] $caps h
-    horizontal m3 $outn_y -4.6 -1.0
-    vertical m4 -7.53 26.84 [expr {$outn_y + 0.3}] 0.6
-    vertical m4 7.53 17.84 [expr {$outp_y - 0.3}] 0.6
+    # Neutralising capacitors
+    preamp_capacitors $block $outp_y
     pin $block OUTN m3 -1.0 $outn_y
     pin $block OUTP m3 1.0 $outp_y
-    pin $block CAPP m4 -7.53 26.84
-    pin $block CAPN m4 7.53 17.84
+}
+
+# The capacitors stand above the OUTN run to the string, mirrored about the
+# centre line, the input ones below the reference ones.  Each top plate drops
+# on metal 4 outside the taps to the end of its gate bar on its own side.
+# The bottom plates join on metal 4 at their contact columns, which reach the
+# output's metal 3 at the height of the OUTP run.  REFN's drop runs on below
+# its bar, and OUTP's join above the capacitors, to balance the extracted
+# capacitance of REFP and REFN and of OUTP and OUTN.
+set input_cap      {w 2.6 l 2.6}
+set reference_cap  {w 3.7 l 3.7}
+set refn_stub      3.0
+set outp_stub      6.0
+
+proc preamp_capacitors {block outp_y} {
+    set input_x     7.2
+    set input_y     38.1
+    set reference_x 9.2
+    set reference_y 42.8
+    set bottom_x    4.5
+    set run_y       [expr {$outp_y + 1.0}]
+    set drops [list \
+        -1 cneutinn pairb -1 $input_x     $input_y     $::input_cap     0 \
+         1 cneutinp paira -1 $input_x     $input_y     $::input_cap     0 \
+        -1 cneutp   paira  1 $reference_x $reference_y $::reference_cap 0 \
+         1 cneutn   pairb  1 $reference_x $reference_y $::reference_cap $::refn_stub]
+    foreach {sign name pair side xc yc caps stub} $drops {
+        set xm [expr {$sign * $xc}]
+        device ${block}_$name sky130_fd_pr__cap_mim_m3_1 [expr {$xm - $sign * 0.73}] $yc $caps \
+            [expr {$sign < 0 ? 0 : "h"}]
+        lassign [pair_gate ${block}_$pair $side [expr {$sign < 0 ? "west" : "east"}]] xg row
+        vertical m4 $xm [expr {$row - $stub}] $yc 0.6
+        vias $xm $row 2 4
+        horizontal m2 $row $xg $xm
+    }
+    foreach sign {-1 1} {
+        set xb [expr {$sign * $bottom_x}]
+        set contact [expr {$sign * ($reference_x - 3.25)}]
+        set top [expr {$reference_y + ($sign > 0 ? $::outp_stub : 0)}]
+        vertical m4 $xb $run_y $top 0.52
+        horizontal m4 $reference_y $xb $contact 0.52
+        via3 $xb $run_y
+        rect m3 [expr {$sign * 0.45}] $outp_y [expr {$sign * 1.55}] [expr {$run_y + 0.15}]
+    }
+    horizontal m3 $run_y -1.0 [expr {-$bottom_x - 0.3}]
 }
 
 # ------------------------------------------------------------------------------
@@ -770,22 +821,25 @@ proc switch_inverter {name x mirror contact_y} {
     list $contact_x $xo
 }
 
+set series_fingers 10
+
 proc input_switch {block xs} {
     at 0 0
     set cal_d_y 12.275
     set cal_b_y 15.18
 
     # Series switches
-    foreach {side xd} [list P [expr {$xs - 4.0}] N [expr {$xs + 4.0}]] {
+    set fingers $::series_fingers
+    foreach {side xd} [list P [expr {$xs - 4.8}] N [expr {$xs + 4.8}]] {
         set name ${block}_series$side
-        mos $name nfet_g5v0d10v5 $xd 5.0 5 0.5 8 {topc 1 viagate 100}
-        for {set k 0} {$k <= 8} {incr k} { via1 [column $name $k] [expr {$k % 2 ? 6.2 : 3.8}] }
-        horizontal m2 3.8 [column $name 0] [column $name 8]
-        horizontal m2 6.2 [column $name 1] [column $name 7]
+        mos $name nfet_g5v0d10v5 $xd 5.0 6 0.5 $fingers {topc 1 viagate 100}
+        for {set k 0} {$k <= $fingers} {incr k} { via1 [column $name $k] [expr {$k % 2 ? 6.2 : 3.8}] }
+        horizontal m2 3.8 [column $name 0] [column $name $fingers]
+        horizontal m2 6.2 [column $name 1] [column $name [expr {$fingers - 1}]]
         pin $block VIN$side m2 $xd 3.8
     }
-    horizontal m1 [gate_y ${block}_seriesP 1] [expr {$xs - 7.3}] [expr {$xs + 7.3}] 0.23
-    pin $block VGATE m1 [expr {$xs - 7.1}] [gate_y ${block}_seriesP 1]
+    horizontal m1 [gate_y ${block}_seriesP 1] [expr {$xs - 9.0}] [expr {$xs + 9.0}] 0.23
+    pin $block VGATE m1 [expr {$xs - 8.8}] [gate_y ${block}_seriesP 1]
 
     # Rails of the row
     ptap [expr {$xs - 8.5}] [expr {$xs + 8.5}] 9.3
@@ -855,7 +909,7 @@ set buses {
 set ring_west    31.0
 set ring_east    76.5
 set centre_x     44.0
-set preamp_y     31.0
+set preamp_y     28.0
 set inp_riser    34.0
 set inn_riser    54.0
 set string_x     56.0
@@ -895,11 +949,14 @@ foreach index $levels level {0 1 2 3} {
     set level_y($index) [expr {$level * $quarter_pitch}]
     comparator comp$index $compare_x $level_y($index)
 }
-set tap_stubs {19.2 16.9 17.4 13.6}
-foreach {side net x dy stubs} [list P INP $string_x 0 {0 0 0 0} N INN $n_string_x $input_step $tap_stubs] {
+
+# TP0's riser runs on above its tap, so that CN2's line crosses it as it
+# crosses TN0's.
+set riser_stubs {P {1.2 0 0 0} N {0 0 0 0}}
+foreach {side net x dy} [list P INP $string_x 0 N INN $n_string_x $input_step] {
     set targets {}
     foreach index {0 1 2 3} { lappend targets [pin_y comp$index $net] }
-    string_side string $side $x $dy $output_y $targets $stubs
+    string_side string $side $x $dy $output_y $targets [dict get $riser_stubs $side]
 }
 
 # ------------------------------------------------------------------------------
@@ -926,13 +983,16 @@ dict for {net spec} $buses {
     vertical m4 $x 0 $slice_pitch $width
 }
 
-# Inputs and the gate drive
-from_bus VINP 2.3 [pin_x switch VINP]
-via2 [pin_x switch VINP] 2.3
-vertical m2 [pin_x switch VINP] 2.3 3.8 0.26
-from_bus VINN 1.5 [pin_x switch VINN]
-via2 [pin_x switch VINN] 1.5
-vertical m2 [pin_x switch VINN] 1.5 3.8 0.26
+# Inputs and the gate drive.  Both feeds pass under the switches, and VINP
+# runs on past its own by as much as VINN's is longer.
+set vinp_stub 8.1
+foreach {net y} {VINP 1.45 VINN 0.7} {
+    set xd [pin_x switch $net]
+    from_bus $net $y $xd
+    via2 $xd $y
+    vertical m2 $xd $y 3.8 0.26
+}
+horizontal m3 1.45 [pin_x switch VINP] [expr {[pin_x switch VINP] + $vinp_stub}]
 from_bus VGATE [pin_y switch VGATE] [pin_x switch VGATE] 1
 
 # Mode line, bias and power-down
@@ -949,51 +1009,59 @@ foreach {net y} {CALP 14.7 CALN 9.8} {
 
 # Switch outputs to the preamp.  INN's riser runs on to pair A's height,
 # as far as INP's.
-horizontal m2 6.2 $inp_riser [column switch_seriesP 7]
+set inp_y [pin_y pre INP,west]
+set inn_y [pin_y pre INN,east]
+horizontal m2 6.2 $inp_riser [column switch_seriesP [expr {$series_fingers - 1}]]
 horizontal m2 6.2 [column switch_seriesN 1] $inn_riser
 horizontal m2 16.0 $inp_riser [pin_x switch OUTP]
 horizontal m2 16.0 [pin_x switch OUTN] $inn_riser
-vertical m2 $inp_riser 6.05 [expr {[pin_y pre INP] + 0.15}] 0.3
-vertical m2 $inn_riser 6.05 [expr {[pin_y pre INP] + 0.15}] 0.3
-horizontal m2 [pin_y pre INP] $inp_riser [pin_x pre INP]
-horizontal m2 [pin_y pre INN] [pin_x pre INN] $inn_riser
+vertical m2 $inp_riser 6.05 [expr {$inp_y + 0.15}] 0.3
+vertical m2 $inn_riser 6.05 [expr {$inp_y + 0.15}] 0.3
+horizontal m2 $inp_y $inp_riser [pin_x pre INP,west]
+horizontal m2 $inn_y [pin_x pre INN,east] $inn_riser
 
-# References from the tap select, REFN across the preamp on metal 4
-set refp_y [pin_y pre REFP]
-set refn_y [pin_y pre REFN]
+# References from the tap select to the west ends of their bars, REFN
+# reaching its capacitor through its bar.  Every row's TN line passes under
+# the REFP strap, so REFN's line starts near the west edge, under that strap,
+# to make up the difference.
+set refp_y [pin_y pre REFP,west]
+set refn_y [pin_y pre REFN,west]
 via3 $tap_refp_x $refp_y
-horizontal m3 $refp_y $tap_refp_x [expr {[pin_x pre CAPP] + 0.2}]
-via3 [pin_x pre CAPP] $refp_y
-set refp_drop [expr {$centre_x - 8.8}]
-via2 $refp_drop $refp_y
-horizontal m2 $refp_y $refp_drop [pin_x pre REFP]
+horizontal m3 $refp_y $tap_refp_x [expr {$centre_x - 9.2}]
 via3 $tap_refn_x $refn_y
-set refn_rise [expr {$centre_x - 9.6}]
-horizontal m3 $refn_y $tap_refn_x $refn_rise
-via3 $refn_rise $refn_y
-set refn_drop [expr {$centre_x + 9.4}]
-horizontal m4 $refn_y $refn_rise $refn_drop 0.4
-vias $refn_drop $refn_y 2 4
-horizontal m2 $refn_y [pin_x pre REFN] $refn_drop
+set refn_drop [expr {$centre_x - 4.3}]
+horizontal m3 $refn_y 1.6 $refn_drop
+via2 $refn_drop $refn_y
+horizontal m2 $refn_y $refn_drop [pin_x pre REFN,west]
 
 # Preamp outputs to the A ends of the strings.  OUTP runs on over its
-# string to the riser column, as long a run as OUTN's.
+# string to the riser column.
 set outp_run [expr {$output_y + 1.0}]
 horizontal m3 $outp_run [pin_x pre OUTP] [pin_x string OUTP]
-rect m3 [expr {[pin_x pre OUTP] - 0.55}] $output_y [expr {[pin_x pre OUTP] + 0.55}] [expr {$outp_run + 0.15}]
 via2 [pin_x string OUTP] $outp_run
 horizontal m3 [pin_y string AN] [pin_x pre OUTN] [pin_x string AN]
 vias [pin_x string AN] [pin_y string AN] 1 3
 
-# String taps to the comparators
-foreach index {0 1 2 3} {
-    foreach {side net} {P INP N INN} {
+# String taps to the comparators.  Each CN line starts over the P string,
+# level with its partner, except CN3's, which stops short of the OUTN run.
+# Both lines of comparator 2 start west of TP0's riser, so that CP0 and CN0
+# each cross both.  The CN lines make up the rest in stubs beside the
+# comparator ring, rising from their own inputs, where they face no other
+# comparator's wiring.  A stub beside another comparator's tap would take
+# that comparator's kickback into one input only and move the threshold.
+set tap_start_p [list [pin_x string TP0] [pin_x string TP1] [expr {[pin_x string TP0] - 0.4}] \
+                      [pin_x string TP3]]
+set tap_start_n [lreplace $tap_start_p 3 3 [expr {[pin_x string TN3] - 5.3}]]
+set tap_stub_x  [expr {$compare_ring - 0.7}]
+set tap_stubs   {5.5 1.9 2.8 6.0}
+foreach index {0 1 2 3} start_p $tap_start_p start_n $tap_start_n stub $tap_stubs {
+    foreach {side net start} [list P INP $start_p N INN $start_n] {
         set y [pin_y comp$index $net]
-        set tap_x [pin_x string T$side$index]
-        horizontal m3 $y $tap_x [expr {$compare_x - 2.8}]
+        horizontal m3 $y $start [expr {$compare_x - 2.8}]
         via2 [expr {$compare_x - 2.8}] $y
         horizontal m2 $y [expr {$compare_x - 2.95}] [expr {$compare_x - 2.8}]
     }
+    vertical m3 $tap_stub_x $y [expr {$y + $stub}]
 }
 
 # ------------------------------------------------------------------------------

@@ -64,7 +64,7 @@ xp2 VINP VINN T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T8
 xp3 VINP VINN T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T65 T66 T67 T68 T69
 + T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80 SEL63 SEL62 SEL61 SEL60 SEL59 SEL58 SEL57 SEL56 SEL55
 + SEL54 SEL53 SEL52 SEL51 SEL50 SEL49 SEL48 T57 T72 CAL VGATE VTAIL PD CLKC_P3 OUTP3 OUTN3 OUTP4 OUTN4
-+ THERM17 THERM16 THERM15 THERM14 VDDA_SLICES VSSA slice_schematic
++ THERM17 THERM16 THERM15 THERM14 VDDA_SLICES VSSA slice
 xp4 VINP VINN T79 T78 T77 T76 T75 T74 T73 T72 T71 T70 T69 T68 T67 T66 T65 T64 T49 T50 T51 T52 T53
 + T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 T64 SEL79 SEL78 SEL77 SEL76 SEL75 SEL74 SEL73 SEL72 SEL71
 + SEL70 SEL69 SEL68 SEL67 SEL66 SEL65 SEL64 T72 T55 CAL VGATE VTAIL PD CLKC_P4 OUTP4 OUTN4 OUTP5 OUTN5

@@ -42,35 +42,35 @@ xbody VINP VINN
 
 * Wire loads from the drawn slice's capacitance-only extraction, each net's
 * total with its couplings taken to VSSA
-cwire_vinp   VINP   VSSA 26f
-cwire_vinn   VINN   VSSA 27f
-cwire_inp    INP    VSSA 21f
-cwire_inn    INN    VSSA 20f
-cwire_refp   REFP   VSSA 100f
-cwire_refn   REFN   VSSA 98f
-cwire_outp   OUTP   VSSA 32f
-cwire_outn   OUTN   VSSA 33f
-cwire_bp     BP     VSSA 2.7f
+cwire_vinp   VINP   VSSA 30.2f
+cwire_vinn   VINN   VSSA 30.4f
+cwire_inp    INP    VSSA 29.1f
+cwire_inn    INN    VSSA 29.3f
+cwire_refp   REFP   VSSA 103f
+cwire_refn   REFN   VSSA 103f
+cwire_outp   OUTP   VSSA 40.6f
+cwire_outn   OUTN   VSSA 40.9f
+cwire_bp     BP     VSSA 2.8f
 cwire_bn     BN     VSSA 3.1f
-cwire_cp0    CP0    VSSA 8.3f
-cwire_cn0    CN0    VSSA 8.2f
-cwire_cp1    CP1    VSSA 6.9f
-cwire_cn1    CN1    VSSA 6.9f
-cwire_cp2    CP2    VSSA 6.6f
-cwire_cn2    CN2    VSSA 6.6f
+cwire_cp0    CP0    VSSA 9.0f
+cwire_cn0    CN0    VSSA 9.2f
+cwire_cp1    CP1    VSSA 7.0f
+cwire_cn1    CN1    VSSA 7.0f
+cwire_cp2    CP2    VSSA 6.9f
+cwire_cn2    CN2    VSSA 6.9f
 cwire_cp3    CP3    VSSA 6.2f
-cwire_cn3    CN3    VSSA 6.2f
+cwire_cn3    CN3    VSSA 6.3f
 cwire_th0    THERM0 VSSA 4.4f
 cwire_th1    THERM1 VSSA 4.4f
-cwire_th2    THERM2 VSSA 4.4f
+cwire_th2    THERM2 VSSA 4.5f
 cwire_th3    THERM3 VSSA 4.4f
 cwire_clkc   CLKC   VSSA 30f
 cwire_vtail  VTAIL  VSSA 37f
 cwire_cal    CAL    VSSA 15f
-cwire_vgate  VGATE  VSSA 23f
+cwire_vgate  VGATE  VSSA 28f
 cwire_pd     PD     VSSA 17f
 cwire_calp   CALP   VSSA 8.7f
-cwire_caln   CALN   VSSA 9.4f
+cwire_caln   CALN   VSSA 9.5f
 .ends slice_schematic
 
 * ------------------------------------------------------------------------------

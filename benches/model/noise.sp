@@ -78,12 +78,12 @@ cwire_cal    cal    vssa  30f
 xp2 vinp vinn t47 t46 t45 t44 t43 t42 t41 t40 t39 t38 t37 t36 t35 t34 t33 t32
 + t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95 t96
 + low low low low low low low sel_on low low low low low low low low
-+ t41 t88 cal vtail low clkc outp2 outn2 outp3 outn3 th13 th12 th11 th10 vdda vssa slice_schematic
++ t41 t88 cal vgate vtail low clkc outp2 outn2 outp3 outn3 th13 th12 th11 th10 vdda vssa slice_schematic
 
 xp3 vinp vinn t63 t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48
 + t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80
 + low low low low low low low sel_on low low low low low low low low
-+ t57 t72 cal vtail low clkc outp3 outn3 outp4 outn4 th17 th16 th15 th14 vdda vssa slice_schematic
++ t57 t72 cal vgate vtail low clkc outp3 outn3 outp4 outn4 th17 th16 th15 th14 vdda vssa slice_schematic
 
 xswitch4 vinp vinn t72 t55 cal vgate inp4 inn4 vdda vssa input_switch
 xtaps4 t79 t78 t77 t76 t75 t74 t73 t72 t71 t70 t69 t68 t67 t66 t65 t64
