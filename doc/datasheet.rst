@@ -119,7 +119,8 @@ around code 8. Reset during a calibration aborts it, and the calibration runs ag
 PD turns off the preamp tails and the gain loop, gates the comparator and logic clocks, opens the
 ladder at both ends and opens IBIAS. The trim registers keep their codes, and no calibration runs on
 release. PD raised during a calibration, or high at reset release, takes effect when the calibration
-has finished. The first code after release is within 1 LSB after at most 44 ns.
+has finished. The first code after release is within 1 LSB after at most 39 ns. In power-down the
+pump of the series switches' gate stops and the gate returns to VDDA.
 
 4. Conditions
 =============
@@ -154,7 +155,8 @@ Every figure below was simulated with the bench conditions of this table.
 The table gives each figure with its limit, the bench that made it and its source. "P3 drawn" is the
 whole converter with P3 as the extracted slice, "schematic" a block bench on schematics, "model" the
 Python model on block parameters simulated at that corner and sample. Every figure comes from the CI
-run (``.ci/run`` on a clean clone) of the commit that added the model, the flow and this datasheet.
+run (``.ci/run`` on a clean clone) of the commit that redrew the slice as an array cell for the
+near-Nyquist redesign.
 
 .. list-table::
    :header-rows: 1
@@ -183,14 +185,14 @@ run (``.ci/run`` on a clean clone) of the commit that added the model, the flow 
      - P3 drawn
    * - residual preamp offset after calibration, 3 samples
      - 6 mV max
-     - 4.5, 4.5, 6.0 mV
+     - 4.5, 6.0, 4.5 mV
      -
      -
      - calibration
      - P3 drawn
    * - preamp offset before trim, 3 samples
      - reported
-     - 6.3, 4.8, 6.3 mV
+     - 4.5, 6.0, 4.5 mV
      -
      -
      - calibration
@@ -204,84 +206,113 @@ run (``.ci/run`` on a clean clone) of the commit that added the model, the flow 
      - P3 drawn
    * - first code within 1 LSB after power-down release
      - 150 ns max
+     - 33.6 ns
      - 38.6 ns
-     - 43.6 ns
      - 33.6 ns
      - powerdown
      - P3 drawn
    * - power-down current, every pin, logic leakage included
      - 5 uA max at ff_hot
-     - 0.086 uA
-     - 0.090 uA
-     - 3.30 uA
+     - 0.16 uA
+     - 0.15 uA
+     - 3.39 uA
      - powerdown
      - P3 drawn
    * - power at 200 MS/s, analog core and logic
      - 25 mW max
-     - 11.3 mW
+     - 16.8 mW
      -
      -
      - power
      - P3 drawn
+   * - SNDR on transistors, 128 samples of a 95.3 MHz tone at -0.4 dBFS, every preamp on code 8
+     - 28 dB min (project), 29.5 dB stretch
+     - 30.16 dB
+     - 30.30 dB
+     - 30.37 dB
+     - power
+     - P3 drawn
+   * - same record: fitted amplitude (input 15.36 LSB), HD2, HD3
+     - reported
+     - 14.96 LSB, -51.3, -50.0 dBc
+     - 14.72 LSB, -47.6, -53.6 dBc
+     - 15.12 LSB, -47.2, -45.6 dBc
+     - power
+     - P3 drawn
    * - comparator offset referred through the preamp gain, sigma of 20 samples
      - 3 mV max
-     - 0.92 mV
+     - 1.34 mV
      -
      -
      - comparator
      - P3 drawn
    * - gain loop phase margin
      - 45 deg min
-     - 60.8 deg
-     - 75.7 deg
-     - 58.1 deg
+     - 59.1 deg
+     - 74.1 deg
+     - 56.9 deg
      - gain_loop
      - schematic
    * - gain loop start-up from either rail
      - 100 ns max
-     - 76.0 ns
-     - 69.6 ns
-     - 66.9 ns
+     - 80.7 ns
+     - 78.3 ns
+     - 82.7 ns
      - gain_loop
+     - schematic
+   * - series switch resistance over 0.75 to 1.25 V
+     - 300 ohm max (project)
+     - 60.1 ohm
+     - 80.4 ohm
+     - 57.2 ohm
+     - input_switch
+     - schematic
+   * - differential input delay change over 0.75 to 1.25 V, converter's input load
+     - 10 ps max (project)
+     - 4.7 ps
+     - 2.4 ps
+     - 5.5 ps
+     - input_switch
      - schematic
    * - SNDR after calibration, 99.56 MHz, 3 samples
      - 28 dB min
-     - 31.24 to 31.44 dB
-     - 30.79 to 31.15 dB
-     - 31.37 to 31.47 dB
+     - 31.01 to 31.17 dB
+     - 30.83 to 30.99 dB
+     - 31.11 to 31.28 dB
      - model
      - model
    * - largest DNL after calibration, 3 samples
      - 0.5 LSB max
-     - 0.21 to 0.27 LSB
-     - 0.19 to 0.26 LSB
-     - 0.20 to 0.26 LSB
+     - 0.14 to 0.22 LSB
+     - 0.15 to 0.21 LSB
+     - 0.14 to 0.31 LSB
      - model
      - model
    * - model transition levels against the core's DC sweep, P3's comparators
      - 0.25 LSB max
-     - 0.045 LSB
+     - 0.0066 LSB
      -
      -
      - agreement
-     - extracted P3
+     - P3 drawn
    * - decision delay of P3's comparator at 1 mV
      - 2.5 ns max
-     - 0.60 ns
-     - 0.94 ns
-     - 0.44 ns
+     - 0.52 ns
+     - 0.84 ns
+     - 0.40 ns
      - slice
      - extracted
    * - slice area
      - reported
-     - 8,341 um2
+     - 8,764 um2
      -
      -
      - slice
      - drawn
 
-The stretch goals are met by the model's SNDR (29.5 dB) and missed by the power-down current (1 uA):
-at ff_hot 2.80 uA of the 3.30 uA is the logic's leakage from OpenSTA at ff_100C_1v95.
+The stretch goals are met by the model's SNDR and the transistor record (29.5 dB) and missed by the
+power-down current (1 uA): at ff_hot 2.80 uA of the 3.39 uA is the logic's leakage from OpenSTA at
+ff_100C_1v95.
 
 6. Model
 ========
@@ -318,14 +349,12 @@ without the comparators' own offsets, against a slow ramp through the whole core
 the comparators held in reset: the mean of the rising and falling zero crossings at each comparator's
 input. P3's four comparators agree within 0.045 LSB, and all 31 within 0.045 LSB.
 
-The model was also run on the power bench's own case at tt without mismatch (every preamp on code 8,
-32 samples of a 0.48 V tone at the power bench's sampling phases, ``signoff sim signoff/flash.toml
-model --corner tt --samples 0`` and the model on its parameters). It gives 33.2 dB at 93.75 MHz and
-32.4 dB at 6.25 MHz, against 27.4 and 31.6 dB on transistors (power bench, P3 drawn). A 32-sample
-record of an ideal quantiser ranges from 29.7 to 34.5 dB with the sampling phase, so the transistor
-figure near Nyquist lies at least 2.3 dB below any phase of an ideal quantiser: the transistor
-converter has dynamic error near Nyquist that the model does not carry. Its source was not traced,
-so the model's SNDR near Nyquist must be read as an upper bound.
+Against the transistors the model holds at DC (agreement) but not yet near Nyquist: its network
+decks carry estimated wire loads and small-signal delays at zero overdrive. The transistor record of
+section 5 (power bench, 128 samples of a 95.3125 MHz tone at -0.4 dBFS, every preamp on code 8,
+P3 drawn) reads 30.16, 30.30 and 30.37 dB at tt, ss_cold and ff_hot, where the model reads 30.8 to
+31.3 dB on its own 4,096-sample record with mismatch. The model's SNDR near Nyquist is to be read
+with that difference in mind.
 
 7. Logic
 ========
@@ -413,14 +442,14 @@ The spectrum of the 99.56 MHz tone and the DNL after calibration, model at tt, s
 10. Open items
 ==============
 
-Two rows of the input network stand unmet and are listed in signoff/pending with their records. The
-delay change over 0.75 to 1.25 V with ten switches on one 50 ohm source is 101, 210 and 39.6 ps at
-tt, ss_cold and ff_hot, and the differential delay change with the converter's input load 43, 92 and
-13.5 ps, each against 10 ps. The model carries the input switch's delay across the range, and its
-SNDR near Nyquist stays above 30.7 dB with it. Two crossed-corner cases run outside CI are listed
-too: one input switch's delay change of 27.7 ps at ss, 0 C and 1.98 V, and the comparator bench's
-tolerance at ff, 85 C and 1.62 V.
+Two cases at crossed corners, run outside CI, are listed in signoff/pending: at ff, 85 C and 1.62 V
+the differential input delay changes by 27.5 ps over the input range against 10 ps, and the
+comparator bench's decisions there alternate at the simulator's tolerance in 8 of 20 samples. The
+power-down current at ff_hot misses the 1 uA stretch, 2.80 uA of it being the logic's leakage.
 
-The model's SNDR near Nyquist (30.8 to 31.5 dB against the 28 dB limit) leaves out a dynamic error
-that the transistor converter shows in the power bench's 32-sample record at 93.75 MHz (section 6).
-Its margin of 2.8 dB is of the same order as that error.
+In the second of the three calibration samples P0 and P7, beside the two dummies, keep code 8
+although their normal-mode offsets of +6.0 and -6.0 mV ask for the next code, so their residuals
+lie at the 6 mV limit. The references still
+move by 0.22 to 0.37 LSB at their preamp's balance, above the design's own budget of 0.1 LSB, and
+the record meets its rows with that motion. The model (section 6) does not yet follow the transistor
+record near Nyquist.

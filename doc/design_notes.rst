@@ -318,6 +318,19 @@ bench's transistor SNDR fell from 29.0 to 27.4 dB at 93.75 MHz and from 32.4 to 
 10 to 20 fF had been estimated. The comparator bench's referred offset sigma over 20 samples is
 0.92 mV with the extracted slice against 1.63 mV on the schematic, again over new draws.
 
+In the CI run of the near-Nyquist redesign with the slice redrawn as an array cell (P3 drawn), the
+ramp's largest error is still 0.19 LSB at every corner, every preamp stores code 8 without mismatch
+and CAL_DONE rises at 447.9, 449.9 and 447.4 ns at tt, ss_cold and ff_hot. The first code within
+1 LSB after power-down comes 33.6, 38.6 and 33.6 ns after release, and the power-down current is
+0.16, 0.15 and 3.39 uA (2.80 uA of it the logic's at ff_hot), its last two windows within 5.4, 4.6
+and 1.5 %. The three calibration samples leave worst residuals of 4.5, 6.0 and 4.5 mV; in the
+second, P0 and P7 keep code 8 with normal-mode offsets of +6.0 and -6.0 mV, at the limit, and
+their search saw each offset at least 2.1 mV nearer zero (mode_difference_mv 2.09 mV), the end
+effect that P0 alone showed in the stage before. The two ends err in opposite directions, so the
+end dummies' state in calibration mode is the first suspect; it was not traced here. The comparator bench's referred offset over 20 samples has a sigma of 1.34 mV
+and a mean of +0.89 mV, against a sigma of 0.92 mV on the first drawn slice over other draws; the
+mean, 3.7 mV at the comparator's input, was not traced.
+
 4. Design failures
 ==================
 
@@ -563,14 +576,14 @@ to see them: the direct taps' resistors at the value of equal Thevenin resistanc
 after the network was halved), and at one strip, twice their resistance (28.02 to 28.22 dB once
 they were set for the drawn slice's wiring).
 
-Against the transistors the model holds at DC (agreement, 0.045 LSB) and at 6.25 MHz, but not near
-Nyquist. On the power bench's own case at tt without mismatch (codes at 8, 32 samples at the bench's
-sampling phases, 0.48 V) the model gives 33.2 dB at 93.75 MHz and 32.4 dB at 6.25 MHz, the power
-bench 27.4 and 31.6 dB. The 27.4 dB lies 2.3 dB below the lowest SNDR that an ideal quantiser gives
-over the phases of a 32-sample record, so some dynamic error of the transistor converter near
-Nyquist, beyond the tap and switch delays that the model carries, is not in the model. Kick-back from
-the comparators into the strings and the preamps' large-signal settling are the candidates; neither
-was simulated apart.
+Against the transistors the model holds at DC (agreement) and at 6.25 MHz, but not near Nyquist.
+On the first cut, on the power bench's case of that time at tt without mismatch (codes at 8, 32
+samples, 0.48 V), the model gave 33.2 dB at 93.75 MHz and 32.4 dB at 6.25 MHz, the power bench 27.4
+and 31.6 dB. Section 7 traces that dynamic error and mends it on the transistors. The model still
+takes its delays from small-signal runs at zero overdrive with estimated wire loads (5 fF on every
+comparator input in its network deck), so it does not follow the drawn slice's wiring, and since
+the direct taps' resistors were set for that wiring it reads 30.8 to 31.3 dB where it read 31.5 to
+31.7 dB before.
 
 6. Input skew attempts
 ======================
@@ -794,8 +807,10 @@ carry estimated loads in place of the drawn slice's wiring, so in the model the 
 7.3 Power
 ---------
 
-The power at tt rose from 11.3 to 17.4 mW (power bench, schematic P3). The table below gives what
-each part bought on the record. A change of 0.2 dB lies within the scatter that a changed decision or
+The power at tt rose from 11.3 mW in the first cut to 16.8 mW in the product (power bench, P3
+drawn, CI run), 15.6 mW of analog core and 1.23 mW of logic, so 8.2 mW of the 25 mW limit is left;
+at ff_hot it is 23.2 mW. On the way it read 17.4 mW on the trace copy with P3 as a schematic. The
+table below gives what each part bought on the record. A change of 0.2 dB lies within the scatter that a changed decision or
 two gives a 128-sample record.
 
 .. list-table::

@@ -309,9 +309,11 @@ P2 and P5, was not traced.
 The power-down current at ff_hot is 3.3 uA against 5 uA, of which 2.80 uA is the logic's leakage at
 ff_100C_1v95 from OpenSTA, so the 1 uA stretch stays missed.
 
-In the third calibration sample P0 stores code 9 where its normal-mode offset asks for 8, and its
-residual of 6.0 mV lies at the 6 mV limit: its search sees its offset about 2 mV further out than
-normal operation does. P0 sits beside the bottom dummy, and the difference was not traced.
+In the second calibration sample of the CI run P0 and P7 keep code 8 although their normal-mode
+offsets of +6.0 and -6.0 mV there ask for the next code, and their residuals lie at the 6 mV limit:
+their search sees each offset at least 2.1 mV nearer zero than normal operation does. They sit
+beside the two end dummies, and P0 showed the same in the stage before; the difference was not
+traced.
 
 The trim step settles to 0.068 mV at ss_cold, 0.0038 mV at tt and 0.0004 mV at ff_hot at the
 deciding edge, with three clocks a bit (tap_select bench, schematic).
