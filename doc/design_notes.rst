@@ -804,6 +804,74 @@ ss_cold. HD3 is -50.0, -53.6 and -45.6 dBc against the plan's -42 dBc, and HD2 o
 SNDR fell from 31.5 to 31.7 dB to 30.8 to 31.3 dB with this change, because its network decks still
 carry estimated loads in place of the drawn slice's wiring, so in the model the direct taps now lead.
 
+Against the plan's budgets for this record (architecture, section 8) the product stands as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 30 20
+
+   * - budget item
+     - target
+     - product
+     - run
+   * - converter gain at 95 MHz
+     - 0.95 at tt, 0.92 at ss_cold
+     - 0.974 at tt, 0.958 at ss_cold, met
+     - power bench, CI, P3 drawn
+   * - of which the input path, and the network, at tt
+     - 0.98 and 0.97
+     - 0.996 and 0.95; the network misses its share and the input path makes it up
+     - trace deck, P3 schematic (section 7.2)
+   * - third harmonic
+     - -42 dBc or less
+     - -50.0, -53.6, -45.6 dBc, met
+     - power bench, CI
+   * - differential input delay change over the range
+     - 10 ps
+     - 4.7, 2.4, 5.5 ps, met; 27.5 ps at ff, 85 C, 1.62 V (pending)
+     - input_switch bench, CI; crossed sweep
+   * - REFP and REFN time constant at ss_cold, routed logic delay 3.7 ns
+     - 1.3 ns or less
+     - 1.28 ns (1.10 ns at tt, 0.85 ns at ff_hot), met
+     - tap_select bench, CI: 3.36 mV left 5 ns before the decision and 0.068 mV at it
+   * - reference disturbance at the decision
+     - 0.1 LSB
+     - 0.22, 0.37, 0.18 LSB, missed
+     - trace runs, P3 schematic (section 7.2)
+   * - comparator clock skew along the column
+     - 10 ps
+     - 1.4 ps from the strap's Elmore delay, met
+     - section 7.1
+   * - transistor SNDR of the record
+     - 29.5 dB aim, 29.0 dB exit, 28 dB row
+     - 30.16, 30.30, 30.37 dB, met
+     - power bench, CI, P3 drawn
+   * - calibration's worst residual, 3 CI samples at tt
+     - 4.5 mV
+     - 4.5, 6.0, 4.5 mV, missed in sample 2
+     - calibration bench, CI (section 3)
+   * - calibration-mode against normal-mode offset at P0 and P7
+     - 0.5 mV
+     - at least 2.1 mV in sample 2, missed
+     - calibration bench, CI
+   * - current through a via of the preamp's path, ff_hot
+     - half the kit's limit
+     - at most 0.39 of it
+     - cuts counted in the drawn slice (section 1.4)
+   * - extracted imbalance of a differential node
+     - 0.5 fF
+     - 0.30 fF at most, met
+     - slice configuration, CI
+   * - CI on 8 cores
+     - 80 min
+     - 79.5 min
+     - clean-clone CI run of the array cell
+
+The series gates' drive, pumped to about twice VDDA, rises with the supply rather than standing
+apart from it; the gate resistance stays within 57 to 86 ohm over the locked and crossed corners
+(input_switch bench). The model's budget items belong to the model's
+next step and were not run.
+
 7.3 Power
 ---------
 
