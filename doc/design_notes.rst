@@ -868,7 +868,7 @@ Against the plan's budgets for this record (architecture, section 8) the product
      - clean-clone CI run of the array cell
 
 The series gates' drive, pumped to about twice VDDA, rises with the supply rather than standing
-apart from it; the gate resistance stays within 57 to 86 ohm over the locked and crossed corners
+apart from it; the gate resistance stays within 49 to 86 ohm over the locked and crossed corners
 (input_switch bench). The model's budget items belong to the model's
 next step and were not run.
 
