@@ -1061,7 +1061,8 @@ foreach index {0 1 2 3} start_p $tap_start_p start_n $tap_start_n stub $tap_stub
         via2 [expr {$compare_x - 2.8}] $y
         horizontal m2 $y [expr {$compare_x - 2.95}] [expr {$compare_x - 2.8}]
     }
-    vertical m3 $tap_stub_x $y [expr {$y + $stub}]
+    set yn [pin_y comp$index INN]
+    vertical m3 $tap_stub_x $yn [expr {$yn + $stub}]
 }
 
 # ------------------------------------------------------------------------------

@@ -10,8 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = sorted((ROOT / "spice").glob("*.spice"))
 CELLS = sorted((ROOT / "build/netlist").glob("*.spice"))
-DECKS = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches/model").glob("*.sp")) \
-    + sorted((ROOT / "benches/slice").glob("*.sp")) + LEVELS
+DECKS = sorted((ROOT / "benches").rglob("*.sp")) + LEVELS
 
 
 def logical_lines(text):
@@ -58,9 +57,13 @@ def test_the_cells_are_built():
     assert CELLS, "build/netlist holds no cells: run make netlists"
 
 
+@pytest.fixture(scope="module")
+def known():
+    return subcircuit_ports(LEVELS + CELLS)
+
+
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: str(path.relative_to(ROOT)))
-def test_instances_match_their_subcircuits(deck):
-    known = subcircuit_ports(LEVELS + CELLS)
+def test_instances_match_their_subcircuits(deck, known):
     for line, name, count in instances(deck, known):
         assert count == known[name], f"{line}: {count} nodes for {name}, which has {known[name]} ports"
 
