@@ -103,7 +103,7 @@ bench's time-out (``minutes``) is at least twice the longest of its runs.
    * - slice (own configuration)
      - the drawn slice extracted, with a bench ladder, bias and clock load
      - 200 ns
-     - about 40 s
+     - 1.7 to 2.1 min
      - 3, after DRC, LVS and extraction
 
 Less 2 minutes of set-up, the converter and calibration benches run at about 22 to 25 minutes a
