@@ -537,7 +537,8 @@ Each failure met so far is listed with its cause and its fix.
      - the comparator inputs carried 6.2 to 8.5 fF of wiring from tap to tap, because comparator 0
        lay about 20 um below its direct tap; with all eight at 6.2 fF the record reads 30.1 dB,
        and the preamp outputs' 18 fF more wiring costs nothing (29.5 dB with 23 fF on them)
-     - see section 7.4
+     - the direct taps' delay-matching resistors set again for the drawn wiring, 18.5 to 15.7 kohm:
+       30.16, 30.30 and 30.37 dB with P3 drawn (section 7.4)
    * - Boost left VGATE charged through power-down, so a release after a long power-down started
        from an unknown level
      - the pump only stopped in power-down
